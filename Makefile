@@ -1,0 +1,59 @@
+BETA ?= 100
+RS ?= 50
+F ?= 2.45e9
+CORNER ?= tt
+CONFIG := signoff/ganmatch.toml
+PYTHON ?= python3
+
+corners_tt := tt
+corners_slow := slow_cold slow_hot
+corners_fast := fast_hot fast_cold
+corners_slow_cold := slow_cold
+corners_slow_hot := slow_hot
+corners_fast_hot := fast_hot
+corners_fast_cold := fast_cold
+corners_all := tt slow_cold slow_hot fast_hot fast_cold
+CORNERS = $(or $(corners_$(CORNER)),$(error CORNER=$(CORNER) is not one of tt slow fast slow_cold slow_hot fast_hot fast_cold all))
+
+.PHONY: all build size sim trim testmode whole startup test pytest signoff clean
+
+all: build
+	$(foreach corner,tt,signoff sim $(CONFIG) lna_sp --corner $(corner) && signoff sim $(CONFIG) whole --corner $(corner) &&) true
+
+build: build/ctrl.vvp
+
+build/ctrl.vvp: rtl/ganmatch_ctrl.sv rtl/ganmatch_ctrl_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+size:
+	$(PYTHON) -m ganmatch.size --beta "$(BETA)" --rs "$(RS)" --f "$(F)"
+
+sim: build
+	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) lna_sp --corner $(corner) &&) true
+
+trim: build
+	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) trim --corner $(corner) &&) true
+
+testmode: build
+	signoff sim $(CONFIG) testmode --corner tt
+
+whole: build
+	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) whole --corner $(corner) &&) true
+
+startup: build
+	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) startup --corner $(corner) &&) true
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config; \
+	done
+
+test: build pytest signoff
+
+clean:
+	rm -rf build

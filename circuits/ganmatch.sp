@@ -1,0 +1,60 @@
+* ganmatch: 2.45 GHz LNA with trimmed PTAT bias and test mode
+.subckt ganmatch rfin rfout atest vdda vddd vss trim0 trim1 trim2 trim3 trim4 path_en dump_n
+
+* LOGIC BUFFERS AND LEVEL SHIFTERS
+xbuf0 trim0_d trim0 vddd vss sg13g2_buf_1
+xbuf1 trim1_d trim1 vddd vss sg13g2_buf_1
+xbuf2 trim2_d trim2 vddd vss sg13g2_buf_1
+xbuf3 trim3_d trim3 vddd vss sg13g2_buf_1
+xbuf4 trim4_d trim4 vddd vss sg13g2_buf_1
+xbufp path_d path_en vddd vss sg13g2_buf_1
+xbufd dump_d dump_n vddd vss sg13g2_buf_1
+xshift0 vdda vddd vss trim0_d t0 tb0 level_shift
+xshift1 vdda vddd vss trim1_d t1 tb1 level_shift
+xshift2 vdda vddd vss trim2_d t2 tb2 level_shift
+xshift3 vdda vddd vss trim3_d t3 tb3 level_shift
+xshift4 vdda vddd vss trim4_d t4 tb4 level_shift
+xshiftp vdda vddd vss path_d pon pon_b level_shift
+* The shifters power up low, so the dump enable is the inverted output.
+xshiftd vdda vddd vss dump_d don_b don level_shift
+
+* BIAS
+xref vdda vss vbp ptat_ref
+xcas vdda vss vcas vcas_t cascode_bias
+
+* CORE AND TEST MUX
+xcore vdda vss vbp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 b1 e1 ed c2 vcas vcas_t c4 core
+xmux vdda vss c4 atest_pad pon pon_b don don_b test_mux
+
+* INPUT MATCH
+xcin rfin g1 cap_cmim w=75u l=75u ; 8.4 pF, under 8 ohm at 2.45 GHz
+* Below the Ls-Cbyp resonance Q1's input resistance is negative, so a damped
+* shunt coil holds mu above 1 from 0.2 to 1.65 GHz and grounds RFIN at DC.
+xlsh rfin shunt coil l=15n
+xrsh shunt vss vss rppd w=4u l=0.2u ; 30 ohm damping
+xlg g1 b1 coil l=3.9n ; resonates Q1's 0.8 pF with Ls and the shunt coil
+xls e1 ed coil l=0.3n ; Re(Zin) near 50 ohm, Cbyp takes back about 0.13 nH
+
+* OUTPUT TANK
+* loaded Q of 3.2 at c2, centred on 2.49 GHz
+xld vdda c2 coil l=1n
+xct c2 vdda cap_cmim w=47.4u l=47.4u ; 3.4 pF
+xrq vdda c2 vss rppd w=2u l=1.68u ; 252 ohm de-Q for MIM spread
+xcout c2 rfout cap_cmim w=29u l=29u ; 1.26 pF, with Ct sets the 50 ohm output match
+
+* SUPPLY DECOUPLING
+* beside Ld, so the tank returns to VSS on chip rather than through the supply pin
+xcdec1 vdda vss cap_cmim w=75u l=75u
+xcdec2 vdda vss cap_cmim w=75u l=75u
+xcdec3 vdda vss cap_cmim w=75u l=75u
+xcdec4 vdda vss cap_cmim w=75u l=75u
+
+* WIRE LOADS
+* RF input route, pad to Cin, about 100 um of TopMetal2
+cwrfin rfin vss 15f
+* RF output route, Cout to pad
+cwrfout rfout vss 15f
+* test pin route from the mux to its pad
+rwatest atest_pad atest 5
+cwatest atest_pad vss 20f
+.ends ganmatch

@@ -1,0 +1,56 @@
+"""lna_sp bench: trim search, then .op, S-parameters and .noise at the corner."""
+
+import sys
+from pathlib import Path
+
+from ganmatch import design, noise, rf, spice, testbench, trim
+
+BAND = (2.4e9, 2.5e9)
+SWEEP = "ac lin 991 0.1e9 10e9"
+
+
+def control(corner, target):
+    lines = trim.search_lines(target, corner["vddd"])
+    lines += trim.corner_lines("$best_code", corner)
+    lines += ["op"] + testbench.q1_current_lines(corner["netlist"])
+    lines += ["print ic_q1", "print v(xdut.c2) v(xdut.b1) v(xdut.vcas)"]
+    lines += [SWEEP, "wrdata forward.txt v(rfin) v(rfout)"]
+    lines += ["alter @vsrc[acmag] = 0", "alter @vload[acmag] = 1", SWEEP, "wrdata reverse.txt v(rfin) v(rfout)"]
+    lines += ["alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0",
+              f"noise v(rfout) vsrc lin 1 {design.FREQUENCY:g} {design.FREQUENCY:g}",
+              "let density = inoise_spectrum", "print density"]
+    return lines
+
+
+def s_parameters(folder):
+    forward = spice.table(Path(folder) / "forward.txt", 2, complex_values=True)
+    reverse = spice.table(Path(folder) / "reverse.txt", 2, complex_values=True)
+    if [row[0] for row in forward] != [row[0] for row in reverse]:
+        raise spice.SpiceError("forward and reverse sweeps differ in frequency")
+    # unit sources behind 50 ohm: S11 = 2 v(in) - 1, S21 = 2 v(out)
+    return [(f[0], 2 * f[1] - 1, 2 * r[1], 2 * f[2], 2 * r[2] - 1) for f, r in zip(forward, reverse)]
+
+
+def main():
+    corner = testbench.environment()
+    target = design.target_current_27c()
+    text = spice.run(testbench.deck(corner, "lna_sp", control(corner, target)), corner["dir"], "lna_sp")
+    rows = s_parameters(corner["dir"])
+    density = spice.value(text, "density")
+    ic = spice.value(text, "ic_q1")
+    print(f"code = {int(spice.value(text, 'best'))}")
+    print(f"ic_ma = {ic * 1e3:.4f}")
+    print(f"ic_target_ma = {design.ptat_target(target, corner['temp']) * 1e3:.4f}")
+    print(f"nf_db = {noise.noise_figure_db(density ** 2, design.SOURCE_OHM, corner['temp']):.4f}")
+    print(f"s21_min_db = {rf.s21_min_db(rows, *BAND):.4f}")
+    print(f"s11_max_db = {rf.s11_max_db(rows, *BAND):.4f}")
+    print(f"mu_min = {rf.mu_min(rows):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (testbench.BenchError, spice.SpiceError, rf.RfError, noise.NoiseError) as error:
+        print(f"lna_sp: {error}", file=sys.stderr)
+        sys.exit(1)

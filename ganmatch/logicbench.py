@@ -1,0 +1,68 @@
+"""Deck pieces for the benches that run the control register in d_cosim."""
+
+import math
+
+from ganmatch import testbench
+from ganmatch.frames import Tester
+
+VVP = testbench.ROOT / "build" / "ctrl.vvp"
+# edge of a kit flip-flop output into a buffer's input
+LOGIC_EDGE = 80e-12
+TONE_STEP = 10e-12
+
+
+def logic_lines(tester, vddd):
+    if not VVP.is_file():
+        raise testbench.BenchError(f"{VVP} is missing: run make build first")
+    # one threshold: a bridge with a dead band passes X, and 0 to X to 1 is two
+    # rising edges to the simulator
+    threshold = vddd / 2
+    lines = [
+        f'.model ctrl d_cosim(simulation="ivlng" sim_args=["{VVP}"])',
+        f".model logic_in adc_bridge(in_low={threshold:.4g} in_high={threshold:.4g})",
+        f".model logic_out dac_bridge(out_low=0 out_high={vddd:g} t_rise={LOGIC_EDGE:g} t_fall={LOGIC_EDGE:g})",
+        "",
+        "* TESTER PINS, 50 ohm drivers",
+    ]
+    for pin in ("sclk", "sdi", "load", "rstn"):
+        lines += [f"vdrive_{pin} {pin}_drive 0 {tester.pwl(pin)}", f"rdrive_{pin} {pin}_drive {pin} 50", f"cpin_{pin} {pin} 0 50f"]
+    lines += [
+        "",
+        "* CONTROL REGISTER",
+        "abridge [sclk sdi load rstn] [d_sclk d_sdi d_load d_rstn] logic_in",
+        "actrl [d_rstn d_load d_sdi d_sclk] [d_sdo d_dump d_path d_t4 d_t3 d_t2 d_t1 d_t0] ctrl",
+        "aout [d_sdo d_dump d_path d_t4 d_t3 d_t2 d_t1 d_t0] [sdo dump_n path_en trim4 trim3 trim2 trim1 trim0] logic_out",
+        "csdo sdo 0 50f",
+    ]
+    return lines
+
+
+def tone_pwl(start, stop, frequency, amplitude):
+    """A sine sampled every 10 ps, so the simulator steps finely only in the window."""
+    count = int(math.ceil((stop - start) / TONE_STEP))
+    points = ["0 0"]
+    for index in range(count + 1):
+        at = start + index * TONE_STEP
+        points.append(f"{at:.12g} {amplitude * math.sin(2 * math.pi * frequency * (at - start)):.6g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(corner, title, body, control):
+    return "\n".join([
+        f"* {title} at {corner['corner']}",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        *[f".include {testbench.ROOT / level}" for level in testbench.LEVELS],
+        "",
+        *body,
+        "",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def tester(vddd):
+    return Tester(vddd=vddd)

@@ -1,0 +1,57 @@
+"""S-parameter figures: dB, band extremes and the Edwards-Sinsky stability factor."""
+
+import math
+
+
+class RfError(ValueError):
+    pass
+
+
+def db20(value):
+    magnitude = abs(value)
+    if not math.isfinite(magnitude) or magnitude <= 0:
+        raise RfError(f"cannot take dB of {value!r}")
+    return 20 * math.log10(magnitude)
+
+
+def mu(s11, s12, s21, s22):
+    """Edwards-Sinsky mu of the input side; above 1 means unconditionally stable."""
+    delta = s11 * s22 - s12 * s21
+    denominator = abs(s22 - s11.conjugate() * delta) + abs(s12 * s21)
+    if denominator == 0:
+        raise RfError("mu is undefined for this S-matrix")
+    return (1 - abs(s11) ** 2) / denominator
+
+
+def _checked(rows):
+    rows = list(rows)
+    if not rows:
+        raise RfError("no frequency points")
+    for row in rows:
+        if len(row) != 5:
+            raise RfError(f"expected frequency and four S-parameters, got {row!r}")
+        frequency, *params = row
+        if not math.isfinite(frequency) or any(not (math.isfinite(p.real) and math.isfinite(p.imag)) for p in params):
+            raise RfError(f"non-finite value in {row!r}")
+    return rows
+
+
+def band(rows, low, high):
+    inside = [row for row in _checked(rows) if low <= row[0] <= high]
+    if not inside:
+        raise RfError(f"no frequency point between {low:g} and {high:g} Hz")
+    if min(row[0] for row in inside) > low * 1.001 or max(row[0] for row in inside) < high * 0.999:
+        raise RfError(f"points do not reach both band edges {low:g} and {high:g} Hz")
+    return inside
+
+
+def s21_min_db(rows, low, high):
+    return min(db20(row[3]) for row in band(rows, low, high))
+
+
+def s11_max_db(rows, low, high):
+    return max(db20(row[1]) for row in band(rows, low, high))
+
+
+def mu_min(rows):
+    return min(mu(row[1], row[2], row[3], row[4]) for row in _checked(rows))

@@ -1,0 +1,108 @@
+"""startup bench: supply ramp, then the bias current against its conducting state."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from ganmatch import design, spice, testbench, waves
+
+PASS_V = 1.71
+AFTER = 5e-6
+TOLERANCE = 0.01
+QREF = ["q.xdut.xcore.xmirror.xqref1.qnpn13g2", "q.xdut.xcore.xmirror.xqref2.qnpn13g2"]
+# Qref runs at Q1's current over 25; the untrimmed part lies within the trim range
+QREF_RATIO = 25
+ON_RANGE = (0.6, 1.5)
+# pair base held at a conducting VBE, then released
+ON_NB = 0.7
+ON_TIME = 10e-6
+
+
+def origin(ramp, vdd):
+    """When VDDA passes 1.71 V, or the end of the ramp where it never does."""
+    if ramp <= 0 or vdd <= 0:
+        raise ValueError(f"ramp {ramp!r} s and supply {vdd!r} V must be positive")
+    return ramp * min(PASS_V, vdd) / vdd
+
+
+def main():
+    corner = testbench.environment()
+    try:
+        ramp = float(os.environ["SIGNOFF_RAMP"])
+    except (KeyError, ValueError):
+        raise testbench.BenchError("SIGNOFF_RAMP is missing or garbled") from None
+    vdd = corner["vdd"]
+    t0 = origin(ramp, vdd)
+    stop = t0 + AFTER
+    step = min(ramp / 100, 40e-9)
+    design_current = design.ptat_target(design.target_current_27c(), corner["temp"]) / QREF_RATIO
+
+    def body(supply):
+        return f"""
+* SUPPLIES
+vvdda vdda 0 {supply}
+vvddd vddd 0 {corner['vddd']:g}
+
+* REGISTER AT RESET
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 {corner['vddd']:g}
+vpath path_en 0 0
+vdump dump_n 0 0
+
+rsrc rfin 0 {design.SOURCE_OHM:g}
+rload rfout 0 {design.SOURCE_OHM:g}
+ratest atest 0 1e9
+xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
+"""
+
+    iref = "let iref = " + " + ".join(f"@{device}[ic]" for device in QREF)
+    save = "save " + " ".join(f"@{device}[ic]" for device in QREF)
+
+    # conducting state: supply held at vdd, the reference forced out of its zero
+    # state by an initial condition, so a start-up that never fires cannot make it
+    held = _deck(corner, body(f"dc {vdd}") + f".ic v(xdut.xref.nb)={ON_NB}\n",
+                 [save, f"tran 10n {ON_TIME:g} 0 50n", iref, "let iref_on = iref[length(iref) - 1]", "print iref_on"])
+    text = spice.run(held, Path(corner["dir"]) / "held", "held", minutes=30)
+    on = spice.value(text, "iref_on")
+
+    ramped = _deck(corner, body(f"pwl(0 0 {ramp:.9g} {vdd})"),
+                   [save, f"tran {step / 10:.4g} {stop:.9g} 0 {step:.4g}", iref, "wrdata startup.txt iref"])
+    spice.run(ramped, corner["dir"], "startup", minutes=30)
+    if not ON_RANGE[0] * design_current <= on <= ON_RANGE[1] * design_current:
+        raise testbench.BenchError(f"conducting state {on * 1e6:.1f} uA is far from the design {design_current * 1e6:.1f} uA")
+    rows = spice.table(Path(corner["dir"]) / "startup.txt", 1)
+    times = [row[0] for row in rows]
+    current = [row[1] for row in rows]
+    settle = waves.settle_time(times, current, on, TOLERANCE, t0)
+    print(f"t0_us = {t0 * 1e6:.4f}")
+    print(f"iref_on_ua = {on * 1e6:.3f}")
+    print(f"iref_end_ua = {current[-1] * 1e6:.3f}")
+    print(f"settle_us = {(AFTER if settle is None else settle) * 1e6:.4f}")
+    return 0
+
+
+def _deck(corner, body, control):
+    levels = "\n".join(f".include {testbench.ROOT / level}" for level in testbench.LEVELS)
+    return f"""* startup at {corner['corner']}
+.include {corner['header']}
+.include {corner['netlist']}
+{levels}
+.option rshunt=1e12
+{body}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (testbench.BenchError, spice.SpiceError, waves.WaveError, ValueError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,100 @@
+"""The bench around the whole analog circuit, shared by the command benches."""
+
+import os
+import re
+from pathlib import Path
+
+from ganmatch import design
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["circuits/core.sp", "circuits/ganmatch.sp"]
+Q1_PATH = "xdut.xcore.xlna"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """The corner that signoff hands a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    corner = {name[8:].lower(): os.environ[name] for name in names}
+    try:
+        for name in ("vdd", "temp", "vddd"):
+            corner[name] = float(corner[name])
+    except ValueError:
+        raise BenchError(f"garbled corner: vdd {corner['vdd']!r}, temp {corner['temp']!r}, vddd {corner['vddd']!r}") from None
+    for name in ("header", "netlist"):
+        if not Path(corner[name]).is_file():
+            raise BenchError(f"{corner[name]} is missing")
+    return corner
+
+
+def q1_devices(netlist):
+    """The npn13G2 units of Q1, as ngspice names their inner device."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+lna\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{netlist} has no lna subcircuit")
+    names = re.findall(r"^(xq1_\w+)\s", match.group(0), re.MULTILINE | re.IGNORECASE)
+    if len(names) != 50:
+        raise BenchError(f"lna has {len(names)} Q1 units, not 50")
+    return [f"q.{Q1_PATH}.{name.lower()}.qnpn13g2" for name in names]
+
+
+def q1_current_lines(netlist, vector="ic_q1"):
+    """Control lines that sum Q1's collector current into a vector."""
+    lines = [f"let {vector} = 0"]
+    lines += [f"let {vector} = {vector} + @{device}[ic]" for device in q1_devices(netlist)]
+    return lines
+
+
+def deck(corner, title, control):
+    """The whole analog circuit at the reset code, test mode off. The control
+    lines move the sources with alter, so every operating point starts from the
+    last one and no reset redraws anything."""
+    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    vddd = corner["vddd"]
+    code = "floor(v(code)+0.5)"
+    trims = "\n".join(f"btrim{bit} trim{bit} 0 v = {vddd:g}*(floor({code}/{2 ** bit}) - 2*floor({code}/{2 ** (bit + 1)}))"
+                       for bit in range(design.CODE_BITS))
+    return f"""* {title} at {corner['corner']}
+.include {corner['header']}
+.include {corner['netlist']}
+{levels}
+* a 1 Tohm shunt on every node keeps the long rppd chains from a singular matrix
+.option rshunt=1e12
+
+* SUPPLIES
+vvdda vdda 0 dc {{vdd}}
+vvddd vddd 0 dc {vddd:g}
+
+* REGISTER OUTPUTS, HELD STATIC
+* The code is a voltage so a dc sweep can step it, each point starting from the last.
+vcode code 0 dc {design.CODE_RESET}
+rcode code 0 1k
+{trims}
+vpath path_en 0 dc 0
+vdump dump_n 0 dc 0
+
+* TESTER ON ATEST
+vforce force 0 dc {design.ATEST_TRIM_V}
+rforce force atest {design.ATEST_SERIES_OHM:g}
+
+* RF SOURCE AND LOAD
+* The load is noiseless, so the noise figure is the amplifier's alone.
+vsrc src_in 0 dc 0 ac 1
+rsrc src_in rfin {design.SOURCE_OHM:g}
+vload src_out 0 dc 0 ac 0
+rload src_out rfout {design.SOURCE_OHM:g} noisy=0
+
+xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
+
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""

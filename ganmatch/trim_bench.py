@@ -1,0 +1,52 @@
+"""trim bench: code search at 27 C and 1.80 V, then Q1's current at the corner."""
+
+import sys
+
+from ganmatch import design, spice, testbench, trim
+
+SUPPLIES = (1.71, 1.89)
+
+
+def supplies(corner):
+    return sorted(set(SUPPLIES) | {corner["vdd"]})
+
+
+def control(corner, target):
+    lines = trim.search_lines(target, corner["vddd"])
+    for index, vdd in enumerate(supplies(corner)):
+        lines += trim.corner_lines("$best_code", corner, vdd) + ["op"]
+        lines += testbench.q1_current_lines(corner["netlist"], f"ic_after_{index}")
+        lines += [f"print ic_after_{index}"]
+    lines += trim.corner_lines(str(design.CODE_RESET), corner) + ["op"]
+    lines += testbench.q1_current_lines(corner["netlist"], "ic_before") + ["print ic_before"]
+    return lines
+
+
+def error_pct(currents, target):
+    """Worst relative error of the currents against the target, in percent."""
+    if not currents or target <= 0:
+        raise ValueError("no currents, or a target that is not positive")
+    return max(abs(current - target) / target * 100 for current in currents)
+
+
+def main():
+    corner = testbench.environment()
+    target_27c = design.target_current_27c()
+    target = design.ptat_target(target_27c, corner["temp"])
+    text = spice.run(testbench.deck(corner, "trim", control(corner, target_27c)), corner["dir"], "trim")
+    after = [spice.value(text, f"ic_after_{index}") for index in range(len(supplies(corner)))]
+    at_corner = after[supplies(corner).index(corner["vdd"])]
+    print(f"code = {int(spice.value(text, 'best'))}")
+    print(f"ic_target_ma = {target * 1e3:.4f}")
+    print(f"ic_before_ma = {spice.value(text, 'ic_before') * 1e3:.4f}")
+    print(f"ic_after_ma = {at_corner * 1e3:.4f}")
+    print(f"ic_error_pct = {error_pct(after, target):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (testbench.BenchError, spice.SpiceError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
