@@ -15,10 +15,10 @@ corners_fast_cold := fast_cold
 corners_all := tt slow_cold slow_hot fast_hot fast_cold
 CORNERS = $(or $(corners_$(CORNER)),$(error CORNER=$(CORNER) is not one of tt slow fast slow_cold slow_hot fast_hot fast_cold all))
 
-.PHONY: all build size sim trim testmode whole startup test pytest signoff clean
+.PHONY: all build size sim trim testmode whole startup line test pytest signoff clean
 
 all: build
-	$(foreach corner,tt,signoff sim $(CONFIG) lna_sp --corner $(corner) && signoff sim $(CONFIG) whole --corner $(corner) &&) true
+	signoff sim $(CONFIG) lna_sp whole --corner tt --samples 0
 
 build: build/ctrl.vvp
 
@@ -40,6 +40,9 @@ testmode: build
 
 whole: build
 	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) whole --corner $(corner) &&) true
+
+line: build
+	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) line --corner $(corner) &&) true
 
 startup: build
 	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) startup --corner $(corner) &&) true

@@ -13,7 +13,10 @@ def control(corner, target):
     lines = trim.search_lines(target, corner["vddd"])
     lines += trim.corner_lines("$best_code", corner)
     lines += ["op"] + testbench.q1_current_lines(corner["netlist"])
-    lines += ["print ic_q1", "print v(xdut.c2) v(xdut.b1) v(xdut.vcas)"]
+    lines += ["print ic_q1",
+              "let vce_q1 = v(xdut.xcore.xlna.casc) - v(xdut.e1)",
+              "let vce_q2 = v(xdut.c2) - v(xdut.xcore.xlna.casc)",
+              "print vce_q1 vce_q2"]
     lines += [SWEEP, "wrdata forward.txt v(rfin) v(rfout)"]
     lines += ["alter @vsrc[acmag] = 0", "alter @vload[acmag] = 1", SWEEP, "wrdata reverse.txt v(rfin) v(rfout)"]
     lines += ["alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0",
@@ -41,6 +44,8 @@ def main():
     print(f"code = {int(spice.value(text, 'best'))}")
     print(f"ic_ma = {ic * 1e3:.4f}")
     print(f"ic_target_ma = {design.ptat_target(target, corner['temp']) * 1e3:.4f}")
+    print(f"vce_q1_v = {spice.value(text, 'vce_q1'):.3f}")
+    print(f"vce_q2_v = {spice.value(text, 'vce_q2'):.3f}")
     print(f"nf_db = {noise.noise_figure_db(density ** 2, design.SOURCE_OHM, corner['temp']):.4f}")
     print(f"s21_min_db = {rf.s21_min_db(rows, *BAND):.4f}")
     print(f"s11_max_db = {rf.s11_max_db(rows, *BAND):.4f}")

@@ -47,12 +47,13 @@ def tone_pwl(start, stop, frequency, amplitude):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(corner, title, body, control):
+def deck(corner, title, body, control, options=""):
     return "\n".join([
         f"* {title} at {corner['corner']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         *[f".include {testbench.ROOT / level}" for level in testbench.LEVELS],
+        f".option rshunt=1e12 {options}",
         "",
         *body,
         "",

@@ -1,6 +1,5 @@
 """startup bench: supply ramp, then the bias current against its conducting state."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -91,7 +90,7 @@ def _deck(corner, body, control):
 .include {corner['header']}
 .include {corner['netlist']}
 {levels}
-.option rshunt=1e12
+.option rshunt=1e12 method=gear
 {body}
 .control
 {chr(10).join(control)}

@@ -52,7 +52,7 @@ def q1_current_lines(netlist, vector="ic_q1"):
     return lines
 
 
-def deck(corner, title, control):
+def deck(corner, title, control, tone="dc 0"):
     """The whole analog circuit at the reset code, test mode off. The control
     lines move the sources with alter, so every operating point starts from the
     last one and no reset redraws anything."""
@@ -86,7 +86,8 @@ rforce force atest {design.ATEST_SERIES_OHM:g}
 
 * RF SOURCE AND LOAD
 * The load is noiseless, so the noise figure is the amplifier's alone.
-vsrc src_in 0 dc 0 ac 1
+vsrc src_in tone_in dc 0 ac 1
+vtone tone_in 0 {tone}
 rsrc src_in rfin {design.SOURCE_OHM:g}
 vload src_out 0 dc 0 ac 0
 rload src_out rfout {design.SOURCE_OHM:g} noisy=0

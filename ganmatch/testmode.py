@@ -1,7 +1,6 @@
 """testmode bench: the tester code routes the replica to ATEST, which is compared with Q1."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -85,7 +84,10 @@ def main():
         "wrdata testmode.txt pin ic_q1 v(xdut.vcas) vce_q2 vce_q4 vce_q1",
     ]
     folder = Path(corner["dir"])
-    spice.run(logicbench.deck(corner, "testmode", body, control), folder, "testmode", minutes=30)
+    # Gear integration: the trapezoid rule stopped with a too-small step in the
+    # reference's pair at slow_hot when the mux switched back to the dump
+    deck = logicbench.deck(corner, "testmode", body, control, options="method=gear")
+    spice.run(deck, folder, "testmode", minutes=30)
     rows = spice.table(folder / "testmode.txt", 6)
     columns = list(zip(*rows))
     t = list(columns[0])

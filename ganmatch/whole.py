@@ -1,7 +1,6 @@
 """whole bench: power-up, reset, serial load, then a -40 dBm tone through the amplifier."""
 
 import math
-import os
 import sys
 from pathlib import Path
 

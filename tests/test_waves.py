@@ -3,7 +3,7 @@ import math
 import pytest
 
 from ganmatch import startup, testmode, waves, whole
-from ganmatch.frames import Tester
+from ganmatch import frames
 
 
 def sine(amplitude, frequency, start, stop, step=5e-12, offset=0.0):
@@ -97,7 +97,7 @@ def test_pin_error_sign_and_scale():
 
 
 def test_frame_shifts_msb_first():
-    tester = Tester(vddd=1.2, period=100e-9, edge=1e-9)
+    tester = frames.Tester(vddd=1.2, period=100e-9, edge=1e-9)
     tester.frame(0.0, mode=1, code=16)
     # sample SDI at each rising SCLK edge before LOAD goes high
     rising = [t for (t, v), (_, previous) in zip(tester.points["sclk"][1::2], tester.points["sclk"][0::2]) if v > 0.6 and previous < 0.6]
@@ -116,6 +116,15 @@ def test_frame_shifts_msb_first():
 
 def test_frame_rejects_bad_words():
     with pytest.raises(ValueError):
-        Tester(vddd=1.2).frame(0.0, mode=4, code=0)
+        frames.Tester(vddd=1.2).frame(0.0, mode=4, code=0)
     with pytest.raises(ValueError):
-        Tester(vddd=1.2).frame(0.0, mode=0, code=32)
+        frames.Tester(vddd=1.2).frame(0.0, mode=0, code=32)
+
+
+def test_line_sensitivity_known_answer():
+    from ganmatch import line
+    # 1% rise over 0.18 V is 5.56 %/V; a fall reads negative
+    assert line.sensitivity_pct_per_v(99.5e-6, 100.5e-6) == pytest.approx(1 / 0.18, rel=1e-9)
+    assert line.sensitivity_pct_per_v(100.5e-6, 99.5e-6) == pytest.approx(-1 / 0.18, rel=1e-9)
+    with pytest.raises(ValueError):
+        line.sensitivity_pct_per_v(0.0, 0.0)
