@@ -53,7 +53,8 @@ pytest:
 signoff: build
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config; \
+	  echo "== signoff run $$config"; start=$$(date +%s); signoff run $$config; \
+	  echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
 test: build pytest signoff

@@ -67,3 +67,10 @@ Register unknown after reset in the benches
 Testmode transient stopped at slow_hot
   Symptom: "timestep too small" in the reference's pair when the mux switched
   back to the dump. Fix: Gear integration in the testmode and startup benches.
+
+Testmode transient stalled when the pin opened at fast_cold
+  Symptom: "timestep too small" in Q4 as the tester's relay opened, first from
+  0.9 V and then from 1.5 V. Cause: the bench left the pin with no capacitance,
+  so Q4's collector had only its wiring to move as its current went to zero in
+  the cold. Fix: the bench carries the load board's 5 pF on ATEST, and the
+  relay opens from 1.5 V after the 0.9 V case.

@@ -13,6 +13,7 @@ ENTRY = 2.5e-6
 SETTLE = 5e-6
 SPAN = 200e-9
 STEP_EDGE = 10e-9
+RELAY_EDGE = 100e-9
 PROBE = 2e-6
 VCAS = "xdut.vcas"
 VCAS_T = "xdut.vcas_t"
@@ -46,10 +47,15 @@ def main():
     exited = tester.frame(times["open"] + PROBE, mode=0, code=design.CODE_RESET)
     stop = exited + PROBE
 
+    # 1.4 V, 1.6 V, 0.9 V, back to 1.5 V, then the relay opens and closes again
+    under_end = times["under"]
     force = (f"pwl(0 {low_v} {times['low']:.9g} {low_v} {times['low'] + STEP_EDGE:.9g} {high_v} "
              f"{times['high']:.9g} {high_v} {times['high'] + STEP_EDGE:.9g} 0.9 "
-             f"{times['under'] + PROBE:.9g} 0.9 {times['under'] + PROBE + STEP_EDGE:.9g} {low_v})")
-    switch = f"pwl(0 1 {times['under']:.9g} 1 {times['under'] + STEP_EDGE:.9g} 0 {times['open'] + PROBE:.9g} 0 {times['open'] + PROBE + STEP_EDGE:.9g} 1)"
+             f"{under_end:.9g} 0.9 {under_end + STEP_EDGE:.9g} {design.ATEST_TRIM_V})")
+    opened = under_end + PROBE / 4
+    reconnect = times["open"] + PROBE / 2
+    switch = (f"pwl(0 1 {opened:.9g} 1 {opened + RELAY_EDGE:.9g} 0 "
+              f"{reconnect:.9g} 0 {reconnect + RELAY_EDGE:.9g} 1)")
     devices = testbench.q1_devices(corner["netlist"])
     body = logicbench.logic_lines(tester, vddd) + [
         "",
@@ -66,8 +72,11 @@ def main():
         f"vforce force 0 {force}",
         f"rforce force pin {design.ATEST_SERIES_OHM:g}",
         f"vconnect connect 0 {switch}",
-        "sconnect pin atest connect 0 tester_relay",
-        ".model tester_relay sw(vt=0.5 vh=0.1 ron=0.1 roff=1e12)",
+        "* relay as a conductance ramped over 100 ns, 1 pS open and 10 S closed",
+        "bconnect pin atest i = v(pin, atest) * (1e-12 + 10 * v(connect))",
+        "* load board trace and socket; without it the open pin left Q4's collector",
+        "* with no capacitance, and the step stalled at fast_cold",
+        "cboard atest 0 5p",
         "",
         "xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
     ]
