@@ -37,8 +37,9 @@ corner), and the noise figure is a `.noise` estimate referred to 290 K.
 | Stability mu, 0.1 to 10 GHz | at least 1 | 1.0001 | 1.0001 (every corner) | lna_sp |
 | Collector current after trim | within 5% | 0.39% | 3.14% (slow_hot) | trim |
 | The same, 20 mismatch seeds at tt | within 5% | 2.36% worst | | trim |
-| Test pin times 50 against Q1 | within 3% | 0.28% | 0.36% (fast_hot) | testmode |
-| Reference settled after VDDA passes 1.71 V | at most 2 us | 1.08 us (1 us ramp) | | startup |
+| Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | 0.28% | 0.41% (fast_cold) | testmode |
+| The same, 20 mismatch seeds at tt | within 3% | 2.26% worst | | testmode |
+| Reference settled after VDDA passes 1.71 V, 1 us to 1 ms ramps | at most 2 us | 1.08 us (1 us ramp) | 1.40 us (slow_hot, 1 us ramp) | startup |
 | Supply current, test mode off | at most 10 mA | 5.41 mA | | whole |
 | Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | 18.43 dB | 17.23 dB (slow_hot) | whole |
 | IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | -11.75 dBm | | iip3 |
@@ -46,11 +47,28 @@ corner), and the noise figure is a `.noise` estimate referred to 290 K.
 ![S-parameters at tt](doc/lna_sp_tt.png)
 
 The plot is made by `doc/plot.py` from the lna_sp run at tt (schematic,
-trimmed code 16). The trimmed codes were 16 at tt, 24 at the slow corners and 9 at the fast
+trimmed code 16). At tt the ramps of 10 us, 100 us and 1 ms settle before VDDA passes 1.71 V
+(0 us). The startup row was run at every corner with the 1 us and 1 ms ramps,
+and at tt with all four. The bias current moves by 1.22 %/V over 1.71 to
+1.89 V at fast_hot (`line` bench). At the reset code Q1's VCE is 0.55 V at slow_cold and 0.52 V
+at slow_hot (testmode runs), and lna_sp prints it at the trimmed code. The trimmed codes were 16 at tt, 24 at the slow corners and 9 at the fast
 corners. At every corner mu reaches its least value at 0.1 GHz, where Ld
-shorts the output and mu is 1/abs(S22), just above 1. Rows and corners
-not yet run, and parts not yet built, are listed in `signoff/pending`; the full
-table of every corner is in `build/signoff/ganmatch/spec/table.md` after a run.
+shorts the output and mu is 1/abs(S22), just above 1. Rows not met and parts
+not yet built are listed in `signoff/pending`. After `make test` the table of
+every row at every corner is in `build/signoff/ganmatch/spec/table.md`.
+
+## Known limits
+
+- The core is not drawn, so every RF figure is from the schematic with
+  estimated wire loads, while the specification judges the extracted core.
+- mu sits just above 1 at 0.1 GHz at every corner, where the output is a
+  nearly lossless reactance.
+- At fast_hot the delta-VBE pair and its zero-state shunt run below the
+  npn13G2 model's stated VBE range (0.56 to 0.62 V against 0.65 V), because
+  lifting them into range would cost about 0.35 mA against the reference's
+  0.05 mA budget.
+- The Verilog-A model, the logic bench, the reset test and the OpenROAD flow
+  of the register are not built yet.
 
 ## Ports
 
