@@ -73,4 +73,6 @@ Testmode transient stalled when the pin opened at fast_cold
   0.9 V and then from 1.5 V. Cause: the bench left the pin with no capacitance,
   so Q4's collector had only its wiring to move as its current went to zero in
   the cold. Fix: the bench carries the load board's 5 pF on ATEST, and the
-  relay opens from 1.5 V after the 0.9 V case.
+  relay opens from 1.5 V after the 0.9 V case. The same stall then hit the
+  reference's pair at fast_hot when the relay closed again in 100 ns, so the
+  relay now moves over 1 us, as a tester's reed relay does.

@@ -13,7 +13,7 @@ ENTRY = 2.5e-6
 SETTLE = 5e-6
 SPAN = 200e-9
 STEP_EDGE = 10e-9
-RELAY_EDGE = 100e-9
+RELAY_EDGE = 1e-6
 PROBE = 2e-6
 VCAS = "xdut.vcas"
 VCAS_T = "xdut.vcas_t"
@@ -72,7 +72,7 @@ def main():
         f"vforce force 0 {force}",
         f"rforce force pin {design.ATEST_SERIES_OHM:g}",
         f"vconnect connect 0 {switch}",
-        "* relay as a conductance ramped over 100 ns, 1 pS open and 10 S closed",
+        "* relay as a conductance ramped over 1 us, 1 pS open and 10 S closed",
         "bconnect pin atest i = v(pin, atest) * (1e-12 + 10 * v(connect))",
         "* load board trace and socket; without it the open pin left Q4's collector",
         "* with no capacitance, and the step stalled at fast_cold",

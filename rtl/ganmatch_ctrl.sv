@@ -1,5 +1,7 @@
 // Serial trim and test-mode register of ganmatch, with break-before-make switch enables.
 
+`timescale 1ns / 1ps
+
 module ganmatch_ctrl (
   input  logic       sclk,
   input  logic       sdi,

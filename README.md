@@ -63,6 +63,8 @@ every row at every corner is in `build/signoff/ganmatch/spec/table.md`.
   estimated wire loads, while the specification judges the extracted core.
 - mu sits just above 1 at 0.1 GHz at every corner, where the output is a
   nearly lossless reactance.
+- At fast_hot with ATEST forced at 1.4 V, Q4's VCE is 0.397 V, at the edge
+  of the npn13G2 model's 0.4 V range; the test-pin error there is 0.35%.
 - At fast_hot the delta-VBE pair and its zero-state shunt run below the
   npn13G2 model's stated VBE range (0.56 to 0.62 V against 0.65 V), because
   lifting them into range would cost about 0.35 mA against the reference's
