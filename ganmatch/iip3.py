@@ -1,7 +1,6 @@
 """iip3 bench: two tones 10 MHz apart at the trimmed code, third-order products from a transient."""
 
 import math
-import sys
 from pathlib import Path
 
 from ganmatch import design, logicbench, spice, testbench, trim, waves
@@ -55,8 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (testbench.BenchError, spice.SpiceError, waves.WaveError, ValueError) as error:
-        print(f"iip3: {error}", file=sys.stderr)
-        sys.exit(1)
+    testbench.run(main, "iip3")

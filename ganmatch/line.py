@@ -1,6 +1,5 @@
 """line bench: the bias current's sensitivity to VDDA over 1.71 to 1.89 V."""
 
-import sys
 
 from ganmatch import design, spice, testbench, trim
 from ganmatch.startup import QREF
@@ -34,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (testbench.BenchError, spice.SpiceError, ValueError) as error:
-        print(f"line: {error}", file=sys.stderr)
-        sys.exit(1)
+    testbench.run(main, "line")

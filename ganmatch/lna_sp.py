@@ -1,6 +1,5 @@
 """lna_sp bench: trim search, then .op, S-parameters and .noise at the corner."""
 
-import sys
 from pathlib import Path
 
 from ganmatch import design, noise, rf, spice, testbench, trim
@@ -54,8 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (testbench.BenchError, spice.SpiceError, rf.RfError, noise.NoiseError) as error:
-        print(f"lna_sp: {error}", file=sys.stderr)
-        sys.exit(1)
+    testbench.run(main, "lna_sp")

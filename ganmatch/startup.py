@@ -1,7 +1,6 @@
 """startup bench: supply ramp, then the bias current against its conducting state."""
 
 import os
-import sys
 from pathlib import Path
 
 from ganmatch import design, spice, testbench, waves
@@ -100,8 +99,4 @@ def _deck(corner, body, control):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (testbench.BenchError, spice.SpiceError, waves.WaveError, ValueError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    testbench.run(main, "startup")

@@ -2,9 +2,10 @@
 
 import os
 import re
+import sys
 from pathlib import Path
 
-from ganmatch import design
+from ganmatch import design, noise, rf, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["circuits/core.sp", "circuits/ganmatch.sp"]
@@ -13,6 +14,19 @@ Q1_PATH = "xdut.xcore.xlna"
 
 class BenchError(RuntimeError):
     pass
+
+
+FAILURES = (BenchError, spice.SpiceError, waves.WaveError, rf.RfError, noise.NoiseError, ValueError)
+
+
+def run(main, name):
+    """Run a bench's main as a command: a failed simulation or measurement
+    prints one line and exits 1, so signoff counts the run as failed."""
+    try:
+        sys.exit(main())
+    except FAILURES as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def environment():

@@ -1,7 +1,6 @@
 """testmode bench: the tester code routes the replica to ATEST, which is compared with Q1."""
 
 import math
-import sys
 from pathlib import Path
 
 from ganmatch import design, logicbench, spice, testbench, waves
@@ -122,8 +121,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (testbench.BenchError, spice.SpiceError, waves.WaveError, ValueError) as error:
-        print(f"testmode: {error}", file=sys.stderr)
-        sys.exit(1)
+    testbench.run(main, "testmode")

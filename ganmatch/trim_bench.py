@@ -1,6 +1,5 @@
 """trim bench: code search at 27 C and 1.80 V, then Q1's current at the corner."""
 
-import sys
 
 from ganmatch import design, spice, testbench, trim
 
@@ -45,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (testbench.BenchError, spice.SpiceError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    testbench.run(main, "trim")

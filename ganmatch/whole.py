@@ -1,7 +1,6 @@
 """whole bench: power-up, reset, serial load, then a -40 dBm tone through the amplifier."""
 
 import math
-import sys
 from pathlib import Path
 
 from ganmatch import design, logicbench, spice, testbench, trim, waves
@@ -87,8 +86,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (testbench.BenchError, spice.SpiceError, waves.WaveError, ValueError) as error:
-        print(f"whole: {error}", file=sys.stderr)
-        sys.exit(1)
+    testbench.run(main, "whole")

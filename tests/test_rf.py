@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from ganmatch import rf
@@ -36,15 +38,15 @@ def test_worst_is_found_in_either_order(order):
     rows = sweep(sorted(points))
     rows_reversed = sweep(points)
     for table in (rows, rows_reversed):
-        assert rf.s21_min_db(table, 2.4e9, 2.5e9) == pytest.approx(20 * __import__("math").log10(4))
-        assert rf.s11_max_db(table, 2.4e9, 2.5e9) == pytest.approx(20 * __import__("math").log10(0.5))
+        assert rf.s21_min_db(table, 2.4e9, 2.5e9) == pytest.approx(20 * math.log10(4))
+        assert rf.s11_max_db(table, 2.4e9, 2.5e9) == pytest.approx(20 * math.log10(0.5))
 
 
 def test_points_outside_band_are_ignored():
     bad = (0.9 + 0j, 0.01 + 0j, 0.1 + 0j, 0.1 + 0j)
     good = (0.05 + 0j, 0.01 + 0j, 8 + 0j, 0.1 + 0j)
     rows = sweep([(1e9, bad), (2.4e9, good), (2.5e9, good), (5e9, bad)])
-    assert rf.s11_max_db(rows, 2.4e9, 2.5e9) == pytest.approx(20 * __import__("math").log10(0.05))
+    assert rf.s11_max_db(rows, 2.4e9, 2.5e9) == pytest.approx(20 * math.log10(0.05))
 
 
 def test_band_not_reached_fails():

@@ -1,0 +1,55 @@
+import pytest
+
+from ganmatch import spice, testbench
+
+
+def test_failed_simulation_exits_1(capsys):
+    def main():
+        raise spice.SpiceError("ngspice exited with 1")
+
+    with pytest.raises(SystemExit) as stop:
+        testbench.run(main, "bench")
+    assert stop.value.code == 1
+    assert "bench: ngspice exited with 1" in capsys.readouterr().err
+
+
+def test_good_run_exits_0():
+    with pytest.raises(SystemExit) as stop:
+        testbench.run(lambda: 0, "bench")
+    assert stop.value.code == 0
+
+
+def test_unexpected_error_is_not_swallowed():
+    def main():
+        raise KeyError("bug")
+
+    with pytest.raises(KeyError):
+        testbench.run(main, "bench")
+
+
+def lna(count):
+    units = "\n".join(f"xq1_{index:02d} casc b1 e1 vss npn13G2" for index in range(1, count + 1))
+    return f".subckt lna b1 e1 ed c2 vcas b3 vcas_t c4 vss\n{units}\n.ends lna\n"
+
+
+def test_q1_devices_names_the_inner_transistors(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(lna(50))
+    devices = testbench.q1_devices(netlist)
+    assert len(devices) == 50
+    assert devices[0] == "q.xdut.xcore.xlna.xq1_01.qnpn13g2"
+
+
+@pytest.mark.parametrize("text", [lna(49), ".subckt coil a b\n.ends coil\n"])
+def test_q1_devices_rejects_a_wrong_netlist(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(testbench.BenchError):
+        testbench.q1_devices(netlist)
+
+
+def test_environment_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(testbench.BenchError):
+        testbench.environment()
