@@ -74,5 +74,7 @@ Testmode transient stalled when the pin opened at fast_cold
   so Q4's collector had only its wiring to move as its current went to zero in
   the cold. Fix: the bench carries the load board's 5 pF on ATEST, and the
   relay opens from 1.5 V after the 0.9 V case. The same stall then hit the
-  reference's pair at fast_hot when the relay closed again in 100 ns, so the
-  relay now moves over 1 us, as a tester's reed relay does.
+  reference's pair at fast_hot when the relay closed again in 100 ns, and Q3
+  on one mismatch seed at tt as it opened: a conductance ramped linearly
+  still falls through its last decades in picoseconds. The relay now sweeps
+  its conductance in decades over 1 us, from 10 S to 1 pS.
