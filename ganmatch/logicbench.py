@@ -1,24 +1,36 @@
 """Deck pieces for the benches that run the control register in d_cosim."""
 
 import math
+import shutil
+from pathlib import Path
 
 from ganmatch import testbench
 from ganmatch.frames import Tester
 
 VVP = testbench.ROOT / "build" / "ctrl.vvp"
+# ngspice lowercases the deck outside .include lines, so d_cosim is given a
+# name with no folder, and each run folder gets its own copy of the register
+STAGED = "ctrl.vvp"
 # edge of a kit flip-flop output into a buffer's input
 LOGIC_EDGE = 80e-12
 TONE_STEP = 10e-12
 
 
-def logic_lines(tester, vddd):
+def stage(folder):
+    """Copy the compiled register into the run folder, where ngspice runs."""
     if not VVP.is_file():
         raise testbench.BenchError(f"{VVP} is missing: run make build first")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(VVP, folder / STAGED)
+
+
+def logic_lines(tester, vddd):
     # one threshold: a bridge with a dead band passes X, and 0 to X to 1 is two
     # rising edges to the simulator
     threshold = vddd / 2
     lines = [
-        f'.model ctrl d_cosim(simulation="ivlng" sim_args=["{VVP}"])',
+        f'.model ctrl d_cosim(simulation="ivlng" sim_args=["{STAGED}"])',
         f".model logic_in adc_bridge(in_low={threshold:.4g} in_high={threshold:.4g})",
         f".model logic_out dac_bridge(out_low=0 out_high={vddd:g} t_rise={LOGIC_EDGE:g} t_fall={LOGIC_EDGE:g})",
         "",

@@ -95,6 +95,7 @@ def main():
     # Gear integration: the trapezoid rule stopped with a too-small step in the
     # reference's pair at slow_hot when the mux switched back to the dump
     deck = logicbench.deck(corner, "testmode", body, control, options="method=gear")
+    logicbench.stage(folder)
     spice.run(deck, folder, "testmode", minutes=30)
     rows = spice.table(folder / "testmode.txt", 6)
     columns = list(zip(*rows))

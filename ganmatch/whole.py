@@ -65,6 +65,7 @@ def main():
         "wrdata whole.txt v(rfout) i(vvdda)",
     ] + [f"meas tran {pin}_end find v({pin}) at={stop:.12g}" for pin in PINS]
     folder = Path(corner["dir"])
+    logicbench.stage(folder)
     text = spice.run(logicbench.deck(corner, "whole", body, control), folder, "whole")
     rows = spice.table(folder / "whole.txt", 2)
     times = [row[0] for row in rows]
