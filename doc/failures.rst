@@ -78,3 +78,10 @@ Testmode transient stalled when the pin opened at fast_cold
   on one mismatch seed at tt as it opened: a conductance ramped linearly
   still falls through its last decades in picoseconds. The relay now sweeps
   its conductance in decades over 1 us, from 10 S to 1 pS.
+
+Register not found in a checkout with capitals in its path
+  Symptom: the whole and testmode benches stopped with "ctrl.vvp: Unable to
+  open input file", naming the path in lower case. Cause: ngspice lowercases
+  the deck outside .include lines, d_cosim's argument too. Fix: each run
+  folder gets a copy of the compiled register, and d_cosim names it with no
+  folder.
