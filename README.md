@@ -71,6 +71,9 @@ every row at every corner is in `build/signoff/ganmatch/spec/table.md`.
   0.05 mA budget.
 - The Verilog-A model, the logic bench, the reset test and the OpenROAD flow
   of the register are not built yet.
+- The blocks' shortest benches have not been run at the crossings of the
+  specification's ranges (slow and cold, fast and hot at low supply, passives
+  against transistors), so the corners are not closed.
 
 ## Ports
 
