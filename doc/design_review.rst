@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had no
 part in it and worked from the specification and the plan alone. A second set
-of cases was raised later from the plan, again without simulation. Every
-finding below was fixed in the plan or the design, and each names the test or
-run that covers it. Figures are from the schematic (``signoff sim``, one bench
+of cases was raised later from the plan, again without simulation. Each
+finding below was fixed in the plan or the design, or waits for a part that is
+not built yet, and each names the test or run that covers it. Figures are from the schematic (``signoff sim``, one bench
 at one corner) unless a line says otherwise.
 
 Findings of the first review
@@ -79,14 +79,17 @@ Findings of the first review
      - A DAC fault in the MSB still reaches every code, so it is never caught.
      - major
      - The planted fault is the fixed part drawn with 24 units.
-     - The fault entry, which is not built yet (listed in
-       ``signoff/pending``).
+     - The ``dac_fixed_part`` fault, which turns the ``trim`` row from met
+       to missed in the faults check of ``signoff run``.
    * - R9
      - CI time left out the faults and the build.
      - major
      - The tone runs only in a final 30 ns window; faults aim at short
        benches.
-     - The CI log times ``make test`` and each configuration's run.
+     - The CI log times ``make test`` and each configuration's run. In the
+       CI run on a clean clone (schematic, no layout yet), the spec check
+       took 644 s and the faults check 260 s, 15 minutes in all against
+       the table's 8, which assumed eight cores for the benches.
 
 Cases from the second review
 ----------------------------

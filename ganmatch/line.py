@@ -1,8 +1,7 @@
 """line bench: the bias current's sensitivity to VDDA over 1.71 to 1.89 V."""
 
-
 from ganmatch import design, spice, testbench, trim
-from ganmatch.startup import QREF
+from ganmatch.startup import QREF_PROBES
 
 LOW, HIGH = 1.71, 1.89
 
@@ -17,10 +16,10 @@ def sensitivity_pct_per_v(low_current, high_current, low_v=LOW, high_v=HIGH):
 
 def main():
     corner = testbench.environment()
-    current = " + ".join(f"@{device}[ic]" for device in QREF)
+    current = " + ".join(QREF_PROBES)
     control = trim.corner_lines(str(design.CODE_RESET), corner)
     control += [
-        f"save {' '.join(f'@{device}[ic]' for device in QREF)}",
+        f"save {' '.join(QREF_PROBES)}",
         f"alter @vvdda[dc] = {LOW}", "op", f"let low = {current}", "print low",
         f"alter @vvdda[dc] = {HIGH}", "op", f"let high = {current}", "print high",
     ]

@@ -49,32 +49,15 @@ def logic_lines(tester, vddd):
     return lines
 
 
-def tone_pwl(start, stop, frequency, amplitude):
-    """A sine sampled every 10 ps, so the simulator steps finely only in the window."""
+def tone_pwl(start, stop, frequencies, amplitude):
+    """Tones sampled every 10 ps from start, so the simulator steps finely only in the window."""
     count = int(math.ceil((stop - start) / TONE_STEP))
-    points = ["0 0"]
+    points = ["0 0"] if start > 0 else []
     for index in range(count + 1):
         at = start + index * TONE_STEP
-        points.append(f"{at:.12g} {amplitude * math.sin(2 * math.pi * frequency * (at - start)):.6g}")
+        value = amplitude * sum(math.sin(2 * math.pi * frequency * (at - start)) for frequency in frequencies)
+        points.append(f"{at:.12g} {value:.6g}")
     return "pwl(" + " ".join(points) + ")"
-
-
-def deck(corner, title, body, control, options=""):
-    return "\n".join([
-        f"* {title} at {corner['corner']}",
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        *[f".include {testbench.ROOT / level}" for level in testbench.LEVELS],
-        f".option rshunt=1e12 {options}",
-        "",
-        *body,
-        "",
-        ".control",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ])
 
 
 def tester(vddd):

@@ -9,6 +9,7 @@ PASS_V = 1.71
 AFTER = 5e-6
 TOLERANCE = 0.01
 QREF = ["q.xdut.xcore.xmirror.xqref1.qnpn13g2", "q.xdut.xcore.xmirror.xqref2.qnpn13g2"]
+QREF_PROBES = [f"@{device}[ic]" for device in QREF]
 # Qref runs at Q1's current over 25; the untrimmed part lies within the trim range
 QREF_RATIO = 25
 ON_RANGE = (0.6, 1.5)
@@ -57,21 +58,23 @@ ratest atest 0 1e9
 xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
 """
 
-    iref = "let iref = " + " + ".join(f"@{device}[ic]" for device in QREF)
-    save = "save " + " ".join(f"@{device}[ic]" for device in QREF)
+    iref = "let iref = " + " + ".join(QREF_PROBES)
+    save = "save " + " ".join(QREF_PROBES)
 
     # conducting state: supply held at vdd, the reference forced out of its zero
     # state by an initial condition, so a start-up that never fires cannot make it
-    held = _deck(corner, body(f"dc {vdd}") + f".ic v(xdut.xref.nb)={ON_NB}\n",
-                 [save, f"tran 10n {ON_TIME:g} 0 50n", iref, "let iref_on = iref[length(iref) - 1]", "print iref_on"])
+    held = testbench.bare_deck(corner, "startup, held", [body(f"dc {vdd}"), f".ic v(xdut.xref.nb)={ON_NB}"],
+                               [save, f"tran 10n {ON_TIME:g} 0 50n", iref, "let iref_on = iref[length(iref) - 1]", "print iref_on"],
+                               options="method=gear")
     text = spice.run(held, Path(corner["dir"]) / "held", "held", minutes=30)
     on = spice.value(text, "iref_on")
-
-    ramped = _deck(corner, body(f"pwl(0 0 {ramp:.9g} {vdd})"),
-                   [save, f"tran {step / 10:.4g} {stop:.9g} 0 {step:.4g}", iref, "wrdata startup.txt iref"])
-    spice.run(ramped, corner["dir"], "startup", minutes=30)
     if not ON_RANGE[0] * design_current <= on <= ON_RANGE[1] * design_current:
         raise testbench.BenchError(f"conducting state {on * 1e6:.1f} uA is far from the design {design_current * 1e6:.1f} uA")
+
+    ramped = testbench.bare_deck(corner, "startup", [body(f"pwl(0 0 {ramp:.9g} {vdd})")],
+                                 [save, f"tran {step / 10:.4g} {stop:.9g} 0 {step:.4g}", iref, "wrdata startup.txt iref"],
+                                 options="method=gear")
+    spice.run(ramped, corner["dir"], "startup", minutes=30)
     rows = spice.table(Path(corner["dir"]) / "startup.txt", 1)
     times = [row[0] for row in rows]
     current = [row[1] for row in rows]
@@ -81,21 +84,6 @@ xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n g
     print(f"iref_end_ua = {current[-1] * 1e6:.3f}")
     print(f"settle_us = {(AFTER if settle is None else settle) * 1e6:.4f}")
     return 0
-
-
-def _deck(corner, body, control):
-    levels = "\n".join(f".include {testbench.ROOT / level}" for level in testbench.LEVELS)
-    return f"""* startup at {corner['corner']}
-.include {corner['header']}
-.include {corner['netlist']}
-{levels}
-.option rshunt=1e12 method=gear
-{body}
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
 
 
 if __name__ == "__main__":

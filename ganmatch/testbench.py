@@ -66,6 +66,25 @@ def q1_current_lines(netlist, vector="ic_q1"):
     return lines
 
 
+def bare_deck(corner, title, body, control, options=""):
+    """The kit and the circuit's levels around a bench's own sources and control lines."""
+    return "\n".join([
+        f"* {title} at {corner['corner']}",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        *[f".include {ROOT / level}" for level in LEVELS],
+        f".option rshunt=1e12 {options}",
+        "",
+        *body,
+        "",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
 def deck(corner, title, control, tone="dc 0"):
     """The whole analog circuit at the reset code, test mode off. The control
     lines move the sources with alter, so every operating point starts from the

@@ -94,7 +94,7 @@ def main():
     folder = Path(corner["dir"])
     # Gear integration: the trapezoid rule stopped with a too-small step in the
     # reference's pair at slow_hot when the mux switched back to the dump
-    deck = logicbench.deck(corner, "testmode", body, control, options="method=gear")
+    deck = testbench.bare_deck(corner, "testmode", body, control, options="method=gear")
     logicbench.stage(folder)
     spice.run(deck, folder, "testmode", minutes=30)
     rows = spice.table(folder / "testmode.txt", 6)

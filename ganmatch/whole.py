@@ -49,7 +49,7 @@ def main():
         f"vvddd vddd 0 pwl(0 0 {RAMP:g} {vddd})",
         "",
         "* RF SOURCE AND LOAD",
-        f"vsrc src_in 0 {logicbench.tone_pwl(window[0] - TONE_LEAD, stop, design.FREQUENCY, amplitude)}",
+        f"vsrc src_in 0 {logicbench.tone_pwl(window[0] - TONE_LEAD, stop, (design.FREQUENCY,), amplitude)}",
         f"rsrc src_in rfin {design.SOURCE_OHM:g}",
         f"rload rfout 0 {design.SOURCE_OHM:g}",
         "",
@@ -66,7 +66,7 @@ def main():
     ] + [f"meas tran {pin}_end find v({pin}) at={stop:.12g}" for pin in PINS]
     folder = Path(corner["dir"])
     logicbench.stage(folder)
-    text = spice.run(logicbench.deck(corner, "whole", body, control), folder, "whole")
+    text = spice.run(testbench.bare_deck(corner, "whole", body, control), folder, "whole")
     rows = spice.table(folder / "whole.txt", 2)
     times = [row[0] for row in rows]
     out = [row[1] for row in rows]

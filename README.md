@@ -27,7 +27,8 @@ Every figure below comes from the schematic: all blocks as kit transistors,
 resistors and capacitors, with estimated wire loads and lumped Q = 15 coils. The
 core is not drawn yet, so no figure is from an extracted layout. Each was made
 by `signoff sim signoff/ganmatch.toml BENCH --corner CORNER` (one bench at one
-corner), and the noise figure is a `.noise` estimate referred to 290 K.
+corner), and `make test` on a clean clone gave the same figures. The noise
+figure is a `.noise` estimate referred to 290 K.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -39,7 +40,7 @@ corner), and the noise figure is a `.noise` estimate referred to 290 K.
 | The same, 20 mismatch seeds at tt | within 5% | 2.36% worst | | trim |
 | Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | 0.28% | 0.41% (fast_cold) | testmode |
 | The same, 20 mismatch seeds at tt | within 3% | 2.26% worst | | testmode |
-| Reference settled after VDDA passes 1.71 V, 1 us to 1 ms ramps | at most 2 us | 1.08 us (1 us ramp) | 1.40 us (slow_hot, 1 us ramp) | startup |
+| Reference settled after VDDA passes 1.71 V, 1 us to 1 ms ramps | at most 2 us | 1.10 us (1 us ramp) | 1.40 us (slow_hot, 1 us ramp) | startup |
 | Supply current, test mode off | at most 10 mA | 5.41 mA | | whole |
 | Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | 18.43 dB | 17.23 dB (slow_hot) | whole |
 | IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | -11.75 dBm | | iip3 |
@@ -51,7 +52,8 @@ trimmed code 16). At tt the ramps of 10 us, 100 us and 1 ms settle before VDDA p
 (0 us). The startup row was run at every corner with the 1 us and 1 ms ramps,
 and at tt with all four. The bias current moves by 1.22 %/V over 1.71 to
 1.89 V at fast_hot (`line` bench). At the reset code Q1's VCE is 0.55 V at slow_cold and 0.52 V
-at slow_hot (testmode runs), and lna_sp prints it at the trimmed code. The trimmed codes were 16 at tt, 24 at the slow corners and 9 at the fast
+at slow_hot (testmode runs). At the trimmed code it is 0.51 V at slow_cold and 0.47 V at
+slow_hot (lna_sp runs). The trimmed codes were 16 at tt, 24 at the slow corners and 9 at the fast
 corners. At every corner mu reaches its least value at 0.1 GHz, where Ld
 shorts the output and mu is 1/abs(S22), just above 1. Rows not met and parts
 not yet built are listed in `signoff/pending`. After `make test` the table of
