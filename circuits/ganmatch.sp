@@ -35,6 +35,18 @@ xrsh shunt vss vss rppd w=4u l=0.2u ; 30 ohm damping
 xlg g1 b1 coil l=3.9n ; resonates Q1's 0.8 pF with Ls and the shunt coil
 xls e1 ed coil l=0.3n ; Re(Zin) near 50 ohm, Cbyp takes back about 0.13 nH
 
+* EMITTER BYPASS
+* 7 plates of 8.4 pF beside Ls, outside the drawn core. Below the Ls-Cbyp resonance
+* (about 1.2 GHz) the emitter looks capacitive and Q1's input resistance turns
+* negative, hence the damped shunt coil on RFIN.
+xcbyp_1 ed_byp vss cap_cmim w=75u l=75u
+xcbyp_2 ed_byp vss cap_cmim w=75u l=75u
+xcbyp_3 ed_byp vss cap_cmim w=75u l=75u
+xcbyp_4 ed_byp vss cap_cmim w=75u l=75u
+xcbyp_5 ed_byp vss cap_cmim w=75u l=75u
+xcbyp_6 ed_byp vss cap_cmim w=75u l=75u
+xcbyp_7 ed_byp vss cap_cmim w=75u l=75u
+
 * OUTPUT TANK
 * loaded Q of 3.2 at c2, centred on 2.49 GHz
 xld vdda c2 coil l=1n
@@ -54,6 +66,9 @@ xcdec4 vdda vss cap_cmim w=75u l=75u
 cwrfin rfin vss 15f
 * RF output route, Cout to pad
 cwrfout rfout vss 15f
+* core to the Cbyp bank, about 40 um of 10 um wide Metal5 and TopMetal1
+rwed ed ed_byp 0.05
+cwed ed vss 10f
 * test pin route from the mux to its pad
 rwatest atest_pad atest 5
 cwatest atest_pad vss 20f

@@ -49,17 +49,19 @@ def subckt(name, ports, body):
 
 
 # LNA
-INPUT_UNITS = 50
+INPUT_UNITS = 100
+REPLICA_UNITS = 2
 CASCODE_UNITS = 6
-BYPASS_PLATES = 7
 REPLICA_SEGMENTS = 50
+RE_SIDE = 4
 
 
 def lna():
     body = ["* INPUT DEVICE",
-            f"* {INPUT_UNITS} units at about 100 uA each, the noise-optimal density for 4.9 mA"]
-    body += [f"{name} casc b1 e1 vss {NPN}" for name in numbered("xq1_", INPUT_UNITS, 2)]
-    body.append(f"xcex b1 e1 {mim(20)} ; sets Q1's input capacitance for the Lg-Ls match")
+            f"* {INPUT_UNITS} units at about 50 uA each carry the noise-optimal 4.9 mA. Against {REPLICA_UNITS} replica",
+            "* units they halve the test pin's spread from the kit's 10% area mismatch."]
+    body += [f"{name} casc b1 e1 vss {NPN}" for name in numbered("xq1_", INPUT_UNITS, 3)]
+    body.append(f"xcex b1 e1 {mim(8)} ; tops up Q1's own 0.8 pF for the Lg-Ls match")
     body.append("")
 
     body += ["* CASCODE",
@@ -69,19 +71,19 @@ def lna():
     body.append("")
 
     body += ["* EMITTER DEGENERATION",
-             "* Re as a 2-by-2 group of Re units, 60 ohm and about 11 VT at 4.9 mA. Four units",
-             "* average out one unit's spread, which alone moved the test pin by 2.7%."]
-    re_units = numbered("xre_", 4)
-    body += series(re_units[:2], ["ed", "re_a", "vss"], RE_SEGMENT)
-    body += series(re_units[2:], ["ed", "re_b", "vss"], RE_SEGMENT)
-    body += [f"* {BYPASS_PLATES} plates of 8.4 pF. Below the Ls-Cbyp resonance (about 1.2 GHz) the emitter looks",
-             "* capacitive and Q1's input resistance turns negative, so RFIN needs its damped shunt coil."]
-    body += [f"{name} ed vss {mim(75)}" for name in numbered("xcbyp_", BYPASS_PLATES)]
+             f"* Re as a {RE_SIDE}-by-{RE_SIDE} group of Re units, 60 ohm and about 11 VT at 4.9 mA. With 4 units",
+             "* the resistors gave the test pin 0.43% of sigma at tt, with 16 units 0.22%.",
+             "* Cbyp sits outside the core, beside Ls."]
+    re_units = numbered("xre_", RE_SIDE * RE_SIDE, 2)
+    for branch in range(RE_SIDE):
+        nodes = ["ed"] + [f"re_{chr(ord('a') + branch)}{step}" for step in range(1, RE_SIDE)] + ["vss"]
+        body += series(re_units[branch * RE_SIDE:(branch + 1) * RE_SIDE], nodes, RE_SEGMENT)
     body.append("")
 
     body += ["* REPLICA",
-             f"xq3 rep b3 re3_01 vss {NPN} ; one unit at Ic/{INPUT_UNITS}",
-             f"* {REPLICA_SEGMENTS} Re units in series, the same drop as Re under Q1"]
+             f"* {REPLICA_UNITS} units at Q1's density, Ic/{INPUT_UNITS // REPLICA_UNITS} together"]
+    body += [f"{name} rep b3 re3_01 vss {NPN}" for name in numbered("xq3_", REPLICA_UNITS)]
+    body.append(f"* {REPLICA_SEGMENTS} Re units in series, the same drop as Re under Q1")
     replica_nodes = numbered("re3_", REPLICA_SEGMENTS, 2) + ["vss"]
     body += series(numbered("xre3_", REPLICA_SEGMENTS, 2), replica_nodes, RE_SEGMENT)
     body.append(f"xq4 c4 vcas_t rep vss {NPN} ; replica cascode")
@@ -143,7 +145,7 @@ def trim_dac():
 
 
 # Bias mirror
-REFERENCE_UNITS = 2
+REFERENCE_UNITS = 4
 REFERENCE_SEGMENTS = 25
 REPLICA_FEED_SEGMENTS = 50
 
@@ -153,7 +155,7 @@ def bias_mirror():
     rfeed_unit = f"{RFEED_SEGMENT} b=0"
 
     body = ["* REFERENCE TRANSISTOR",
-            "* two units at the same current density as Q1 and Q3"]
+            "* four units at the same current density as Q1 and Q3"]
     body += [f"{name} vb base emitter vss npn13G2" for name in numbered("Xqref", REFERENCE_UNITS)]
     body.append("")
 
@@ -168,9 +170,11 @@ def bias_mirror():
     body.append("")
 
     body += ["* FEEDS",
-             "* Rfeed to Q1's base, one unit",
-             f"Xrfeed1 vb fb1 vss {rfeed_unit}",
-             "",
+             "* Rfeed to Q1's base, about 5 kohm as a 2-by-2 group of Rfeed units, so one unit's",
+             "* spread moves Q1 and not the replica"]
+    body += series(["Xrfeed1a", "Xrfeed1b"], ["vb", "feed_a", "fb1"], rfeed_unit)
+    body += series(["Xrfeed1c", "Xrfeed1d"], ["vb", "feed_b", "fb1"], rfeed_unit)
+    body += ["",
              f"* {REPLICA_FEED_SEGMENTS} Rfeed units to Q3's base, which runs at 1/{REPLICA_FEED_SEGMENTS} of Q1's current"]
     body += ladder("Xrfeed3_", "rfeed3_", "vb", "fb3", REPLICA_FEED_SEGMENTS, rfeed_unit)
     body.append("")
@@ -186,8 +190,6 @@ def bias_mirror():
 MIRROR_UNITS = 5
 SMALL_SIDE_UNITS = 4
 LARGE_SIDE_UNITS = 32
-SHUNT_UNITS = 40
-SHUNT_SEGMENTS = 7
 
 
 def ptat_ref():
@@ -201,15 +203,7 @@ def ptat_ref():
              f"* {SMALL_SIDE_UNITS} against {LARGE_SIDE_UNITS} units, VT*ln(8) across XRP"]
     body += [f"{name} nb nb vss vss {NPN}" for name in numbered("XQA", SMALL_SIDE_UNITS)]
     body += [f"{name} vbp nb ne vss {NPN}" for name in numbered("XQB", LARGE_SIDE_UNITS)]
-    body.append("XRP ne vss vss rppd w=1u l=11.8u b=0 ; about 3 kohm, sets Iu to 3.2 uA at 27 C")
-    body.append("")
-
-    body += ["* ZERO-STATE SHUNT",
-             f"* {SHUNT_UNITS} diode-connected units outweigh the {LARGE_SIDE_UNITS}-unit side at low current, so the loop gain",
-             "* stays below one and the zero state holds until the start-up acts. The Rfeed segments",
-             "* degenerate them, and in the conducting state they take about a fifth of the nb current."]
-    body += [f"{name} nb nb ns vss {NPN}" for name in numbered("XQS", SHUNT_UNITS)]
-    body += ladder("XRS", "ns", "ns", "vss", SHUNT_SEGMENTS, f"{RFEED_SEGMENT} b=0")
+    body.append("XRP ne vss vss rppd w=1u l=12.8u b=0 ; about 3.3 kohm, sets Iu to 3.2 uA at 27 C")
     body.append("")
 
     body += ["* START-UP",

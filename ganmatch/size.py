@@ -15,8 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_CARD = Path("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib")
 CIRCUIT = ROOT / "circuits" / "ganmatch.sp"
 
-# test pin replica is one unit, 1:50 against the input transistor
+# test pin replica: two units, 1:50 against the input transistor
 REPLICA_RATIO = 50
+REPLICA_UNITS = 2
 RB_OVER_RS_MAX = 0.1
 
 
@@ -48,9 +49,11 @@ def optimum_current(rb, rs, beta, frequency, ls, temp_c=27.0):
 
 
 def emitter_count(rb_unit, rs):
-    """Smallest count with rb/Rs at most 0.1, rounded up to whole replica ratios."""
+    """Smallest count with rb/Rs at most 0.1, rounded up so that the replica's
+    units each copy exactly REPLICA_RATIO input units."""
+    step = REPLICA_RATIO * REPLICA_UNITS
     least = math.ceil(rb_unit / (RB_OVER_RS_MAX * rs) - 1e-9)
-    return REPLICA_RATIO * math.ceil(least / REPLICA_RATIO)
+    return step * math.ceil(least / step)
 
 
 def _card_value(text, name, nx=1.0):
@@ -135,6 +138,7 @@ def main(argv=None):
     print(f"rb_unit_ohm = {rb_unit:.2f}")
     print(f"ls_nh = {ls * 1e9:.3f}")
     print(f"emitters = {count}")
+    print(f"replica_units = {REPLICA_UNITS}")
     print(f"rb_ohm = {rb:.3f}")
     print(f"re_opt_ohm = {re_opt(rb, args.rs, args.beta, args.f, ls):.3f}")
     print(f"ic_ma = {current * 1e3:.3f}")

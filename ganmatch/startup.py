@@ -8,7 +8,7 @@ from ganmatch import design, spice, testbench, waves
 PASS_V = 1.71
 AFTER = 5e-6
 TOLERANCE = 0.01
-QREF = ["q.xdut.xcore.xmirror.xqref1.qnpn13g2", "q.xdut.xcore.xmirror.xqref2.qnpn13g2"]
+QREF = [f"q.xdut.xcore.xmirror.xqref{unit}.qnpn13g2" for unit in range(1, 5)]
 QREF_PROBES = [f"@{device}[ic]" for device in QREF]
 # Qref runs at Q1's current over 25; the untrimmed part lies within the trim range
 QREF_RATIO = 25

@@ -54,8 +54,8 @@ def q1_devices(netlist):
     if not match:
         raise BenchError(f"{netlist} has no lna subcircuit")
     names = re.findall(r"^(xq1_\w+)\s", match.group(0), re.MULTILINE | re.IGNORECASE)
-    if len(names) != 50:
-        raise BenchError(f"lna has {len(names)} Q1 units, not 50")
+    if len(names) != design.Q1_UNITS:
+        raise BenchError(f"lna has {len(names)} Q1 units, not {design.Q1_UNITS}")
     return [f"q.{Q1_PATH}.{name.lower()}.qnpn13g2" for name in names]
 
 

@@ -48,9 +48,10 @@ def test_current_is_vt_over_re_opt():
 
 
 def test_emitter_count_rounds_to_replica_ratio():
-    assert size.emitter_count(108.0, 50.0) == 50
+    assert size.emitter_count(108.0, 50.0) == 100
     assert size.emitter_count(300.0, 50.0) == 100
-    assert size.emitter_count(4.0, 50.0) == 50
+    assert size.emitter_count(600.0, 50.0) == 200
+    assert size.emitter_count(4.0, 50.0) == 100
 
 
 def test_card_reads_unit_base_resistance(tmp_path):
@@ -79,8 +80,9 @@ def test_command_prints_count_and_current():
     result = run("--beta", "100", "--rs", "50", "--f", "2.45e9", "--ls", "0.2e-9")
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert int(lines["emitters"]) == 50
-    assert float(lines["ic_ma"]) == pytest.approx(4.95, abs=0.02)
+    assert int(lines["emitters"]) == 100
+    assert int(lines["replica_units"]) == 2
+    assert float(lines["ic_ma"]) == pytest.approx(5.05, abs=0.02)
 
 
 @pytest.mark.parametrize("args", [

@@ -28,19 +28,19 @@ def test_unexpected_error_is_not_swallowed():
 
 
 def lna(count):
-    units = "\n".join(f"xq1_{index:02d} casc b1 e1 vss npn13G2" for index in range(1, count + 1))
+    units = "\n".join(f"xq1_{index:03d} casc b1 e1 vss npn13G2" for index in range(1, count + 1))
     return f".subckt lna b1 e1 ed c2 vcas b3 vcas_t c4 vss\n{units}\n.ends lna\n"
 
 
 def test_q1_devices_names_the_inner_transistors(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(lna(50))
+    netlist.write_text(lna(100))
     devices = testbench.q1_devices(netlist)
-    assert len(devices) == 50
-    assert devices[0] == "q.xdut.xcore.xlna.xq1_01.qnpn13g2"
+    assert len(devices) == 100
+    assert devices[0] == "q.xdut.xcore.xlna.xq1_001.qnpn13g2"
 
 
-@pytest.mark.parametrize("text", [lna(49), ".subckt coil a b\n.ends coil\n"])
+@pytest.mark.parametrize("text", [lna(99), lna(50), ".subckt coil a b\n.ends coil\n"])
 def test_q1_devices_rejects_a_wrong_netlist(tmp_path, text):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
