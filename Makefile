@@ -1,7 +1,3 @@
-BETA ?= 100
-RS ?= 50
-F ?= 2.45e9
-CORNER ?= tt
 CONFIG := signoff/ganmatch.toml
 PYTHON ?= python3
 
@@ -13,7 +9,9 @@ corners_slow_hot := slow_hot
 corners_fast_hot := fast_hot
 corners_fast_cold := fast_cold
 corners_all := tt slow_cold slow_hot fast_hot fast_cold
-CORNERS = $(or $(corners_$(CORNER)),$(error CORNER=$(CORNER) is not one of tt slow fast slow_cold slow_hot fast_hot fast_cold all))
+CORNER_NAMES := tt slow fast slow_cold slow_hot fast_hot fast_cold all
+CORNERS = $(if $(CORNER),$(or $(corners_$(CORNER)),$(error CORNER=$(CORNER) is not one of $(CORNER_NAMES))),$(error CORNER is missing: give one of $(CORNER_NAMES)))
+required = $(if $($(1)),,$(error $(1) is missing: make size BETA=100 RS=50 F=2.45e9))
 
 .PHONY: all build size sim trim testmode whole startup line test pytest signoff clean
 
@@ -27,7 +25,7 @@ build/ctrl.vvp: rtl/ganmatch_ctrl.sv rtl/ganmatch_ctrl_cosim.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 size:
-	$(PYTHON) -m ganmatch.size --beta "$(BETA)" --rs "$(RS)" --f "$(F)"
+	$(call required,BETA)$(call required,RS)$(call required,F)$(PYTHON) -m ganmatch.size --beta "$(BETA)" --rs "$(RS)" --f "$(F)"
 
 sim: build
 	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) lna_sp --corner $(corner) &&) true
