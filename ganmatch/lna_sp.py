@@ -6,6 +6,7 @@ from ganmatch import design, noise, rf, spice, testbench, trim
 
 BAND = (2.4e9, 2.5e9)
 SWEEP = "ac lin 991 0.1e9 10e9"
+LOSSLESS_OHM = 1e-3
 
 
 def control(corner, target):
@@ -21,6 +22,9 @@ def control(corner, target):
     lines += ["alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0",
               f"noise v(rfout) vsrc lin 1 {design.FREQUENCY:g} {design.FREQUENCY:g}",
               "let density = inoise_spectrum", "print density"]
+    # The coil model's loss is its 2.45 GHz value. Below 1 GHz a real coil has less,
+    # so the input reflection is taken again with the shunt coil lossless, a bound.
+    lines += [f"alter @r.xdut.xlsh.r1[resistance] = {LOSSLESS_OHM:g}", SWEEP, "wrdata lossless.txt v(rfin)"]
     return lines
 
 
@@ -38,6 +42,7 @@ def main():
     target = design.target_current_27c()
     text = spice.run(testbench.deck(corner, "lna_sp", control(corner, target)), corner["dir"], "lna_sp")
     rows = s_parameters(corner["dir"])
+    lossless = spice.table(Path(corner["dir"]) / "lossless.txt", 1, complex_values=True)
     density = spice.value(text, "density")
     ic = spice.value(text, "ic_q1")
     print(f"code = {int(spice.value(text, 'best'))}")
@@ -49,6 +54,11 @@ def main():
     print(f"s21_min_db = {rf.s21_min_db(rows, *BAND):.4f}")
     print(f"s11_max_db = {rf.s11_max_db(rows, *BAND):.4f}")
     print(f"mu_min = {rf.mu_min(rows):.4f}")
+    print(f"mu_gain_band_min = {rf.mu_min_gain_band(rows):.4f}")
+    band = rf.gain_band(rows)
+    print(f"gain_band_low_ghz = {band[0][0] / 1e9:.2f}")
+    print(f"gain_band_high_ghz = {band[-1][0] / 1e9:.2f}")
+    print(f"gamma_in_max = {rf.gamma_in_max((row[0], 2 * row[1] - 1) for row in lossless):.4f}")
     return 0
 
 

@@ -55,3 +55,29 @@ def s11_max_db(rows, low, high):
 
 def mu_min(rows):
     return min(mu(row[1], row[2], row[3], row[4]) for row in _checked(rows))
+
+
+
+def gain_band(rows):
+    """Points where |S21| exceeds 1."""
+    active = [row for row in _checked(rows) if abs(row[3]) > 1]
+    if not active:
+        raise RfError("|S21| exceeds 1 nowhere in the sweep")
+    return active
+
+
+def mu_min_gain_band(rows):
+    """Least mu where the amplifier has gain. Elsewhere mu can sit just above 1
+    only because the output coil is nearly lossless."""
+    return mu_min(gain_band(rows))
+
+
+def gamma_in_max(reflections):
+    """Greatest |Gamma_in| over a sweep of (frequency, S11) pairs, output terminated."""
+    reflections = list(reflections)
+    if not reflections:
+        raise RfError("no frequency points")
+    for point in reflections:
+        if len(point) != 2 or not all(math.isfinite(part) for part in (point[0], point[1].real, point[1].imag)):
+            raise RfError(f"expected frequency and S11, got {point!r}")
+    return max(abs(s11) for _, s11 in reflections)

@@ -68,3 +68,33 @@ def test_garbled_rows_fail(rows):
 def test_db_of_zero_fails():
     with pytest.raises(rf.RfError):
         rf.db20(0j)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mu_in_gain_band_skips_the_passive_points(order):
+    # a lossless-looking passive point (mu just above 1) and two active points
+    passive = (0.01 + 0j, 0.001 + 0j, 0.002 + 0j, 0.9999 + 0j)
+    strong = (0.1 + 0j, 0.01 + 0j, 8 + 0j, 0.1 + 0j)
+    weak = (0.3 + 0j, 0.05 + 0j, 2 + 0j, 0.3 + 0j)
+    rows = sweep([(0.1e9, passive), (2.45e9, strong), (5e9, weak)][::order])
+    expected = min(rf.mu(*strong), rf.mu(*weak))
+    assert rf.mu_min_gain_band(rows) == pytest.approx(expected)
+    assert rf.mu_min(rows) == pytest.approx(rf.mu(*passive))
+
+
+def test_mu_in_gain_band_of_a_pad_fails():
+    rows = sweep([(2.4e9, PAD), (2.5e9, PAD)])
+    with pytest.raises(rf.RfError):
+        rf.mu_min_gain_band(rows)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gamma_in_max_picks_the_largest_reflection(order):
+    points = [(0.2e9, -0.6 + 0.8j), (2.45e9, 0.5 + 0j)][::order]
+    assert rf.gamma_in_max(points) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("points", [[], [(1e9, 0j, 0j)], [(1e9, complex("nan"))]])
+def test_gamma_in_max_of_garbled_points_fails(points):
+    with pytest.raises(rf.RfError):
+        rf.gamma_in_max(points)
