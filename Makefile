@@ -18,11 +18,29 @@ required = $(if $($(1)),,$(error $(1) is missing: make size BETA=100 RS=50 F=2.4
 all: build
 	signoff sim $(CONFIG) lna_sp whole --corner tt --samples 0
 
-build: build/ctrl.vvp
+build: build/ctrl.vvp layout
 
 build/ctrl.vvp: rtl/ganmatch_ctrl.sv rtl/ganmatch_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
+
+# DRAWN CORE
+# Magic reads a stale core.mag from its folder before the script's own cell, so none is kept.
+.PHONY: layout layout_png
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/strips.tcl layout/finish.py circuits/lna.sp circuits/bias_mirror.sp circuits/trim_dac.sp
+	mkdir -p build/layout
+	cd build/layout && rm -f core.mag core_magic.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null >magic.log 2>&1; \
+	  status=$$?; grep '^LAYOUT' magic.log; test $$status -eq 0 && test -s core_magic.gds || { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/finish.py build/layout/core_magic.gds $@
+
+layout_png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 size:
 	$(call required,BETA)$(call required,RS)$(call required,F)$(PYTHON) -m ganmatch.size --beta "$(BETA)" --rs "$(RS)" --f "$(F)"
