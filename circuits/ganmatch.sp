@@ -32,7 +32,7 @@ xcin rfin g1 cap_cmim w=75u l=75u ; 8.4 pF, under 8 ohm at 2.45 GHz
 * shunt coil holds mu above 1 from 0.2 to 1.65 GHz and grounds RFIN at DC.
 xlsh rfin shunt coil l=15n
 xrsh shunt vss vss rppd w=4u l=0.2u ; 30 ohm damping
-xlg g1 b1 coil l=3.9n ; resonates Q1's 0.8 pF with Ls and the shunt coil
+xlg g1 b1 coil l=3.6n ; resonates Q1's 0.8 pF with Ls and the shunt coil
 xls e1 ed coil l=0.3n ; Re(Zin) near 50 ohm, Cbyp takes back about 0.13 nH
 
 * EMITTER BYPASS

@@ -1,7 +1,7 @@
 """line bench: the bias current's sensitivity to VDDA over 1.71 to 1.89 V."""
 
 from ganmatch import design, spice, testbench, trim
-from ganmatch.startup import QREF_PROBES
+from ganmatch.startup import qref_devices
 
 LOW, HIGH = 1.71, 1.89
 
@@ -16,10 +16,11 @@ def sensitivity_pct_per_v(low_current, high_current, low_v=LOW, high_v=HIGH):
 
 def main():
     corner = testbench.environment()
-    current = " + ".join(QREF_PROBES)
+    probes = [f"@{device}[ic]" for device in qref_devices(corner["netlist"])]
+    current = " + ".join(probes)
     control = trim.corner_lines(str(design.CODE_RESET), corner)
     control += [
-        f"save {' '.join(QREF_PROBES)}",
+        f"save {' '.join(probes)}",
         f"alter @vvdda[dc] = {LOW}", "op", f"let low = {current}", "print low",
         f"alter @vvdda[dc] = {HIGH}", "op", f"let high = {current}", "print high",
     ]

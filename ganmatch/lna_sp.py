@@ -13,9 +13,10 @@ def control(corner, target):
     lines = trim.search_lines(target, corner["vddd"])
     lines += trim.corner_lines("$best_code", corner)
     lines += ["op"] + testbench.q1_current_lines(corner["netlist"])
+    casc = testbench.core_net(corner["netlist"], "xlna", "casc")
     lines += ["print ic_q1",
-              "let vce_q1 = v(xdut.xcore.xlna.casc) - v(xdut.e1)",
-              "let vce_q2 = v(xdut.c2) - v(xdut.xcore.xlna.casc)",
+              f"let vce_q1 = v({casc}) - v(xdut.e1)",
+              f"let vce_q2 = v(xdut.c2) - v({casc})",
               "print vce_q1 vce_q2"]
     lines += [SWEEP, "wrdata forward.txt v(rfin) v(rfout)"]
     lines += ["alter @vsrc[acmag] = 0", "alter @vload[acmag] = 1", SWEEP, "wrdata reverse.txt v(rfin) v(rfout)"]

@@ -8,8 +8,15 @@ from ganmatch import design, spice, testbench, waves
 PASS_V = 1.71
 AFTER = 5e-6
 TOLERANCE = 0.01
-QREF = [f"q.xdut.xcore.xmirror.xqref{unit}.qnpn13g2" for unit in range(1, 5)]
-QREF_PROBES = [f"@{device}[ic]" for device in QREF]
+# Qref's units by their schematic names, or by the extracted core's, which numbers them
+QREF_NETS = ("vb", "xmirror_base", "xmirror_emitter")
+
+
+def qref_devices(netlist):
+    return testbench.core_devices(netlist, QREF_NETS) or [
+        f"q.xdut.xcore.xmirror.xqref{unit}.qnpn13g2" for unit in range(1, 5)]
+
+
 # Qref runs at Q1's current over 25; the untrimmed part lies within the trim range
 QREF_RATIO = 25
 ON_RANGE = (0.6, 1.5)
@@ -58,8 +65,9 @@ ratest atest 0 1e9
 xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
 """
 
-    iref = "let iref = " + " + ".join(QREF_PROBES)
-    save = "save " + " ".join(QREF_PROBES)
+    probes = [f"@{device}[ic]" for device in qref_devices(corner["netlist"])]
+    iref = "let iref = " + " + ".join(probes)
+    save = "save " + " ".join(probes)
 
     # conducting state: supply held at vdd, the reference forced out of its zero
     # state by an initial condition, so a start-up that never fires cannot make it

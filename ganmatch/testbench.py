@@ -8,8 +8,11 @@ from pathlib import Path
 from ganmatch import design, noise, rf, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["circuits/core.sp", "circuits/ganmatch.sp"]
+# The drawn core comes from the netlist that signoff hands over, extracted or as its schematic.
+LEVELS = ["circuits/ganmatch.sp"]
+CORE_PATH = "xdut.xcore"
 Q1_PATH = "xdut.xcore.xlna"
+Q1_NETS = ("xlna_casc", "b1", "e1")  # collector, base and emitter in the extracted core
 
 
 class BenchError(RuntimeError):
@@ -47,16 +50,47 @@ def environment():
     return corner
 
 
-def q1_devices(netlist):
-    """The npn13G2 units of Q1, as ngspice names their inner device."""
+def core_devices(netlist, nets):
+    """The npn13G2 units on these collector, base and emitter nets of a flat extracted core,
+    as ngspice names their inner device; empty where the core is no flat extraction."""
     text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+lna\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    match = re.search(r"^\.subckt\s+core\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
-        raise BenchError(f"{netlist} has no lna subcircuit")
-    names = re.findall(r"^(xq1_\w+)\s", match.group(0), re.MULTILINE | re.IGNORECASE)
-    if len(names) != design.Q1_UNITS:
-        raise BenchError(f"lna has {len(names)} Q1 units, not {design.Q1_UNITS}")
-    return [f"q.{Q1_PATH}.{name.lower()}.qnpn13g2" for name in names]
+        return []
+    wanted = tuple(net.lower() for net in nets)
+    devices = []
+    for line in match.group(0).splitlines():
+        words = line.lower().split()
+        if len(words) >= 6 and words[0].startswith("x") and words[5] == "npn13g2" and tuple(words[1:4]) == wanted:
+            devices.append(f"q.{CORE_PATH}.{words[0]}.qnpn13g2")
+    return devices
+
+
+def q1_devices(netlist):
+    """The npn13G2 units of Q1, as ngspice names their inner device, in the extracted core
+    or else in the lna subcircuit."""
+    devices = core_devices(netlist, Q1_NETS)
+    if not devices:
+        text = Path(netlist).read_text()
+        match = re.search(r"^\.subckt\s+lna\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise BenchError(f"{netlist} has no extracted core with Q1 in it and no lna subcircuit")
+        names = re.findall(r"^(xq1_\w+)\s", match.group(0), re.MULTILINE | re.IGNORECASE)
+        devices = [f"q.{Q1_PATH}.{name.lower()}.qnpn13g2" for name in names]
+    if len(devices) != design.Q1_UNITS:
+        raise BenchError(f"{netlist} has {len(devices)} Q1 units, not {design.Q1_UNITS}")
+    return devices
+
+
+def core_net(netlist, block, net):
+    """An inner net of the core as ngspice names it: in the flat extraction the
+    block's net is one name (xlna_casc), in the schematic a path (xlna.casc)."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+core\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{netlist} has no core subcircuit")
+    hierarchical = re.search(rf"^{block}\s", match.group(0), re.MULTILINE | re.IGNORECASE)
+    return f"{CORE_PATH}.{block}.{net}" if hierarchical else f"{CORE_PATH}.{block}_{net}"
 
 
 def q1_current_lines(netlist, vector="ic_q1"):

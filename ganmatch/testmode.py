@@ -80,15 +80,16 @@ def main():
         "xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
     ]
     probes = [f"@{device}[ic]" for device in devices]
+    casc, rep = (testbench.core_net(corner["netlist"], "xlna", net) for net in ("casc", "rep"))
     control = [
         "save i(vforce) v(xdut.vcas) v(xdut.vcas_t) v(xdut.c2) v(xdut.c4) v(xdut.e1) "
-        "v(xdut.xcore.xlna.casc) v(xdut.xcore.xlna.rep) v(path_en) v(dump_n) " + " ".join(probes),
+        f"v({casc}) v({rep}) v(path_en) v(dump_n) " + " ".join(probes),
         f"tran 1n {stop:.9g} 0 10n",
         "let ic_q1 = " + " + ".join(probes),
         "let pin = -i(vforce)",
-        "let vce_q2 = v(xdut.c2) - v(xdut.xcore.xlna.casc)",
-        "let vce_q4 = v(xdut.c4) - v(xdut.xcore.xlna.rep)",
-        "let vce_q1 = v(xdut.xcore.xlna.casc) - v(xdut.e1)",
+        f"let vce_q2 = v(xdut.c2) - v({casc})",
+        f"let vce_q4 = v(xdut.c4) - v({rep})",
+        f"let vce_q1 = v({casc}) - v(xdut.e1)",
         "wrdata testmode.txt pin ic_q1 v(xdut.vcas) vce_q2 vce_q4 vce_q1",
     ]
     folder = Path(corner["dir"])
