@@ -93,7 +93,7 @@ def lna():
 # Cascode bias
 CASCODE_TOP_UNITS = 3
 CASCODE_BOTTOM_UNITS = 32
-REPLICA_TOP_UNITS = 3
+REPLICA_TOP_UNITS = 4
 REPLICA_BOTTOM_UNITS = 33
 
 
@@ -108,10 +108,9 @@ def cascode_bias():
     body.append("")
 
     body += ["* REPLICA CASCODE DIVIDER",
-             f"* {REPLICA_TOP_UNITS} units and a parallel pair over {REPLICA_BOTTOM_UNITS} units put Q3's collector midway",
-             "* between the saturation limits of Q3 and Q4 for c4 at 1.4 to 1.6 V"]
-    body += ladder("xtst_", "tst_", "vdda", "tst_mid", REPLICA_TOP_UNITS, DIVIDER_SEGMENT, 2)
-    body += [f"{name} tst_mid vcas_t vss {DIVIDER_SEGMENT}" for name in numbered("xtst_par", 2)]
+             f"* {REPLICA_TOP_UNITS} units over {REPLICA_BOTTOM_UNITS} keep Q4 above 0.4 V with c4 at 1.4 V at fast_hot,",
+             "* and Q3 above 0.4 V at slow_cold"]
+    body += ladder("xtst_", "tst_", "vdda", "vcas_t", REPLICA_TOP_UNITS, DIVIDER_SEGMENT, 2)
     body += ladder("xtsb_", "tsb_", "vcas_t", "vss", REPLICA_BOTTOM_UNITS, DIVIDER_SEGMENT, 2)
     body.append(f"xctst vcas_t vss {mim(75)} ; Q4's own bypass, so an open c4 leaves vcas alone")
     return subckt("cascode_bias", "vdda vss vcas vcas_t", body)

@@ -84,7 +84,9 @@ def main():
     control = [
         "save i(vforce) v(xdut.vcas) v(xdut.vcas_t) v(xdut.c2) v(xdut.c4) v(xdut.e1) "
         f"v({casc}) v({rep}) v(path_en) v(dump_n) " + " ".join(probes),
-        f"tran 1n {stop:.9g} 0 10n",
+        # a 2 ns step cap: with 10 ns the pair of the reference stopped on a too-small
+        # step at slow_hot when the mux switched back to the dump
+        f"tran 1n {stop:.9g} 0 2n",
         "let ic_q1 = " + " + ".join(probes),
         "let pin = -i(vforce)",
         f"let vce_q2 = v(xdut.c2) - v({casc})",

@@ -28,6 +28,13 @@ def error_pct(currents, target):
     return max(abs(current - target) / target * 100 for current in currents)
 
 
+def deviation_pct(current, target):
+    """Signed error of one current against the target, in percent, for the spread."""
+    if not current > 0 or not target > 0:
+        raise ValueError(f"cannot compare {current!r} A with a target of {target!r} A")
+    return (current - target) / target * 100
+
+
 def main():
     corner = testbench.environment()
     target_27c = design.target_current_27c()
@@ -40,6 +47,7 @@ def main():
     print(f"ic_before_ma = {spice.value(text, 'ic_before') * 1e3:.4f}")
     print(f"ic_after_ma = {at_corner * 1e3:.4f}")
     print(f"ic_error_pct = {error_pct(after, target):.3f}")
+    print(f"ic_deviation_pct = {deviation_pct(at_corner, target):.3f}")
     return 0
 
 

@@ -62,3 +62,15 @@ def test_trim_error_sign_is_symmetric():
 def test_trim_error_without_currents_fails():
     with pytest.raises(ValueError):
         trim_bench.error_pct([], 5.0e-3)
+
+
+def test_trim_deviation_keeps_its_sign():
+    assert trim_bench.deviation_pct(4.5e-3, 5.0e-3) == pytest.approx(-10.0)
+    assert trim_bench.deviation_pct(5.5e-3, 5.0e-3) == pytest.approx(10.0)
+    assert trim_bench.deviation_pct(10e-3, 5.0e-3) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("current, target", [(0.0, 5e-3), (5e-3, 0.0), (float("nan"), 5e-3), (-1e-3, 5e-3)])
+def test_trim_deviation_of_garbled_input_fails(current, target):
+    with pytest.raises(ValueError):
+        trim_bench.deviation_pct(current, target)
