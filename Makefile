@@ -13,7 +13,7 @@ CORNER_NAMES := tt slow fast slow_cold slow_hot fast_hot fast_cold all
 CORNERS = $(if $(CORNER),$(or $(corners_$(CORNER)),$(error CORNER=$(CORNER) is not one of $(CORNER_NAMES))),$(error CORNER is missing: give one of $(CORNER_NAMES)))
 required = $(if $($(1)),,$(error $(1) is missing: make size BETA=100 RS=50 F=2.45e9))
 
-.PHONY: all build size sim trim testmode whole startup line test pytest signoff clean
+.PHONY: all build size sim trim testmode whole startup line case test pytest signoff clean
 
 all: build
 	signoff sim $(CONFIG) lna_sp whole --corner tt --samples 0
@@ -62,6 +62,25 @@ line: build
 
 startup: build
 	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) startup --corner $(corner) &&) true
+
+# CROSSINGS
+# Not run in CI: the shortest bench of each block at every crossing, four at a time.
+.PHONY: crossings
+crossings: build
+	$(PYTHON) crossings/run.py
+
+# SCHEMATIC CASES
+# A case patch is applied to a copy of the sources under build/cases, and one bench
+# runs there at one corner on the schematic.
+case: build
+	$(if $(CASE),,$(error CASE is missing: make case CASE=emitter_bus_matched BENCH=trim CORNER=slow_hot))
+	$(if $(BENCH),,$(error BENCH is missing: make case CASE=emitter_bus_matched BENCH=trim CORNER=slow_hot))
+	$(if $(filter 1,$(words $(CORNERS))),,$(error CORNER must name one corner))
+	rm -rf build/cases/$(CASE) && mkdir -p build/cases/$(CASE)/build
+	git ls-files | tar -cf - -T - | tar -xf - -C build/cases/$(CASE)
+	cp build/ctrl.vvp build/cases/$(CASE)/build/
+	cd build/cases/$(CASE) && patch -p1 -s < tests/cases/$(CASE).patch && \
+	  signoff sim $(CONFIG) $(BENCH) --corner $(CORNERS) --samples 0 --schematic
 
 pytest:
 	$(PYTHON) -m pytest -q tests

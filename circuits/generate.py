@@ -202,7 +202,10 @@ def ptat_ref():
              f"* {SMALL_SIDE_UNITS} against {LARGE_SIDE_UNITS} units, VT*ln(8) across XRP"]
     body += [f"{name} nb nb vss vss {NPN}" for name in numbered("XQA", SMALL_SIDE_UNITS)]
     body += [f"{name} vbp nb ne vss {NPN}" for name in numbered("XQB", LARGE_SIDE_UNITS)]
-    body.append("XRP ne vss vss rppd w=1u l=12.8u b=0 ; about 3.3 kohm, sets Iu to 3.2 uA at 27 C")
+    body += ["XRP ne nrp vss rppd w=1u l=11.1u b=0 ; with XRN about 3.3 kohm, sets Iu to 3.2 uA at 27 C",
+             "* rhigh at -2300 ppm/K against the rppd's +170 ppm/K and the drift of the base currents",
+             "* drawn from the DAC, so the trimmed current keeps to PTAT at the slow corners",
+             "XRN nrp vss vss rhigh w=2u l=0.5u b=0"]
     body.append("")
 
     body += ["* START-UP",

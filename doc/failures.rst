@@ -35,9 +35,18 @@ Transmission gates too resistive
 Start-up fault not caught
   Symptom: with the start-up transistor disabled the reference still started
   on every ramp. Cause: its loop gain at low current was about 8, so leakage
-  alone started it. Fix: a shunt of 40 diode-connected units over seven Rfeed
-  segments on the pair's base brings the low-current loop gain to about 0.75,
-  so the zero state holds without the start-up.
+  alone started it. First fix: a shunt of 40 diode-connected units over seven
+  Rfeed segments on the pair's base, which brought the low-current loop gain
+  to about 0.75. That made the zero state stable on purpose, took 18% of the
+  pair's current through a path that is not PTAT, and ran furthest below the
+  model's VBE range, so it was removed again. Without it the reference now
+  holds its zero state in our runs anyway (every ramp at tt with the start-up
+  transistor's gate on its source ends at 0 A), and the start-up stays.
+
+Reference off centre without the shunt
+  Symptom: the tester's code moved from 16 to 11 at tt, with the untrimmed
+  current 8% high. Cause: the shunt no longer took its share of the pair's
+  current. Fix: XRP from 11.8 um to 12.8 um, which puts the code back at 16.
 
 Start-up slow with the DAC load
   Symptom: injecting the start-up current into the pair's base left Q2 to
@@ -67,6 +76,9 @@ Register unknown after reset in the benches
 Testmode transient stopped at slow_hot
   Symptom: "timestep too small" in the reference's pair when the mux switched
   back to the dump. Fix: Gear integration in the testmode and startup benches.
+  With the shunt removed from the reference the same stop came back at
+  slow_hot, at 16.6 us. Tighter tolerances did not help; a 2 ns cap on the
+  time step did, at twice the run time.
 
 Testmode transient stalled when the pin opened at fast_cold
   Symptom: "timestep too small" in Q4 as the tester's relay opened, first from
@@ -85,3 +97,34 @@ Register not found in a checkout with capitals in its path
   the deck outside .include lines, d_cosim's argument too. Fix: each run
   folder gets a copy of the compiled register, and d_cosim names it with no
   folder.
+
+Test pin spread too wide for four sigma
+  Symptom: 20 mismatch seeds at tt passed with -2.26%, but their sigma of
+  1.04% put one part in about 250 outside 3%. Cause: runs with each kind of
+  mismatch alone split it into the replica's HBT area (0.9%) and the
+  resistors (0.5%). Deeper emitter degeneration was not possible, because
+  Vcas already sits at 0.99 VDDA and Q1 has 0.46 V at slow_hot. A larger Rfeed
+  degenerated the replica too, but moved the trim at slow_hot by 0.6%. Fix:
+  Q1 as 100 units against 2 replica units at the same density, which halves
+  the area term, and Re under Q1 as a 4-by-4 group, which halves the
+  resistors' term. Over 100 seeds at tt (DC) the sigma is 0.55% with a mean
+  of +0.27%.
+
+Input match moved by the extraction
+  Symptom: S11 rose from -16.7 dB to -13.9 dB at tt and to -10.7 dB at
+  slow_hot once the core was extracted. Cause: 76 fF from b1 and 88 fF from e1
+  to ground in the drawn arrays. Fix: Lg from 3.9 nH to 3.6 nH (Cex had
+  already gone from 20 um to 8 um with the 100-unit Q1), which gives -11.4 dB
+  at slow_hot.
+
+Planted DAC fault lost once the core was drawn
+  Symptom: the patch to circuits/trim_dac.sp no longer reached the
+  simulation, because the benches take the DAC from the extracted layout,
+  and the layout script refuses a schematic whose unit count differs from
+  the drawing. Fix: the fault draws the short fixed part in both views, and
+  its entry rebuilds the layout.
+
+Start-up bench read half of Qref
+  Symptom: the conducting state read 101 uA against 202 uA at tt. Cause: the
+  bench probed two named Qref units after Qref grew to four. Fix: the bench
+  finds Qref's units in the netlist it is given, schematic or extracted.

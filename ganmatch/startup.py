@@ -79,9 +79,11 @@ xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n g
     if not ON_RANGE[0] * design_current <= on <= ON_RANGE[1] * design_current:
         raise testbench.BenchError(f"conducting state {on * 1e6:.1f} uA is far from the design {design_current * 1e6:.1f} uA")
 
+    # reltol 1e-4 and more iterations a step: with the defaults a core HBT stopped the
+    # 10 us ramp on a too-small step at slow_hot
     ramped = testbench.bare_deck(corner, "startup", [body(f"pwl(0 0 {ramp:.9g} {vdd})")],
                                  [save, f"tran {step / 10:.4g} {stop:.9g} 0 {step:.4g}", iref, "wrdata startup.txt iref"],
-                                 options="method=gear")
+                                 options="method=gear reltol=1e-4 itl4=100")
     spice.run(ramped, corner["dir"], "startup", minutes=30)
     rows = spice.table(Path(corner["dir"]) / "startup.txt", 1)
     times = [row[0] for row in rows]

@@ -80,10 +80,10 @@ def main():
         "xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
     ]
     probes = [f"@{device}[ic]" for device in devices]
-    casc, rep = (testbench.core_net(corner["netlist"], "xlna", net) for net in ("casc", "rep"))
+    casc, rep, emitter3 = (testbench.core_net(corner["netlist"], "xlna", net) for net in ("casc", "rep", "re3_01"))
     control = [
         "save i(vforce) v(xdut.vcas) v(xdut.vcas_t) v(xdut.c2) v(xdut.c4) v(xdut.e1) "
-        f"v({casc}) v({rep}) v(path_en) v(dump_n) " + " ".join(probes),
+        f"v({casc}) v({rep}) v({emitter3}) v(path_en) v(dump_n) " + " ".join(probes),
         # a 2 ns step cap: with 10 ns the pair of the reference stopped on a too-small
         # step at slow_hot when the mux switched back to the dump
         f"tran 1n {stop:.9g} 0 2n",
@@ -92,7 +92,8 @@ def main():
         f"let vce_q2 = v(xdut.c2) - v({casc})",
         f"let vce_q4 = v(xdut.c4) - v({rep})",
         f"let vce_q1 = v({casc}) - v(xdut.e1)",
-        "wrdata testmode.txt pin ic_q1 v(xdut.vcas) vce_q2 vce_q4 vce_q1",
+        f"let vce_q3 = v({rep}) - v({emitter3})",
+        "wrdata testmode.txt pin ic_q1 v(xdut.vcas) vce_q2 vce_q4 vce_q1 vce_q3",
     ]
     folder = Path(corner["dir"])
     # Gear integration: the trapezoid rule stopped with a too-small step in the
@@ -100,10 +101,10 @@ def main():
     deck = testbench.bare_deck(corner, "testmode", body, control, options="method=gear")
     logicbench.stage(folder)
     spice.run(deck, folder, "testmode", minutes=30)
-    rows = spice.table(folder / "testmode.txt", 6)
+    rows = spice.table(folder / "testmode.txt", 7)
     columns = list(zip(*rows))
     t = list(columns[0])
-    pin, ic_q1, vcas, vce_q2, vce_q4, vce_q1 = (list(column) for column in columns[1:])
+    pin, ic_q1, vcas, vce_q2, vce_q4, vce_q1, vce_q3 = (list(column) for column in columns[1:])
 
     def mean(values, end):
         return waves.average(t, values, end - SPAN, end)
@@ -121,6 +122,7 @@ def main():
     print(f"vce_q2_min_v = {waves.extreme(t, vce_q2, ENTRY, stop, min):.3f}")
     print(f"vce_q4_min_on_v = {waves.extreme(t, vce_q4, *on, min):.3f}")
     print(f"vce_q1_min_v = {waves.extreme(t, vce_q1, ENTRY, stop, min):.3f}")
+    print(f"vce_q3_min_on_v = {waves.extreme(t, vce_q3, *on, min):.3f}")
     return 0
 
 
