@@ -118,8 +118,8 @@ Cases from the second review
      - major
      - The RF rows will be judged with the core's extracted netlist in
        ``lna_sp`` at all five corners and the trimmed code.
-     - Not built yet: the rule stands in the ``core_layout`` line of
-       ``signoff/pending``.
+     - ``lna_sp`` takes the extracted core (``signoff/ganmatch.toml`` lists
+       the core with its layout) at all five corners at the trimmed code.
    * - S3
      - A search on Q1's own current picks a code that a tester, who sees only
        the pin, cannot reproduce; the replica's error then adds to the trim.
@@ -136,3 +136,82 @@ Cases from the second review
        from its design value fails the run.
      - ``startup`` bench; ``tests/test_waves.py`` (a flat leakage against a
        far reference reads as never settled).
+
+Cases from the review of the first cut
+--------------------------------------
+
+Figures in this table are from ``signoff sim`` runs of one bench at one
+corner on the current design, with the core extracted unless a line says
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The reference's zero-state shunt held the zero state on purpose, took
+       18% of the pair's current through a path that is not PTAT, and ran
+       furthest below the model's VBE range.
+     - major
+     - Shunt removed; XRP re-centred (the code is 16 again at tt). The
+       start-up stays. The reference still holds its zero state without
+       its start-up in our runs, so ``startup_gate`` is still caught. A
+       start-up that never releases is planted as ``startup_release``.
+     - ``startup`` row; faults ``startup_gate`` (every ramp ends at 0 A at
+       tt) and ``startup_release`` (the ``trim`` row reads 87% at tt).
+   * - C2
+     - The DC ratio rows depend on Q1's emitter bus, which a
+       capacitance-only extraction cannot see.
+     - major
+     - Q3's and Qref's emitter and base paths carry drawn strips of 50 and 25
+       times Q1's bus and base feed. ``layout/core.tcl`` computes and prints
+       them (Q1 emitter bus 0.173 ohm, base feed 0.195 ohm).
+     - ``tests/test_layout.py``; ``make case`` with
+       ``emitter_bus_unmatched`` and ``emitter_bus_matched`` (1 ohm, schematic,
+       slow_hot): unmatched, trim 3.85% and test pin 1.16%; matched, 2.83% and
+       0.02%, as without the bus (runs made before the reference resistor
+       gained its rhigh part).
+   * - C3
+     - The test pin's samples had a sigma of 1.04% (one part in 250 outside
+       3%); trim at slow_hot reached 3.80% over 20 samples.
+     - minor (major with C2)
+     - Q1 of 100 units against 2 replica units, Re under Q1 as a 4-by-4
+       group, Q1's Rfeed as a 2-by-2 group; ``make size`` rounds the count to
+       whole 2-unit replicas and prints ``replica_units``. XRP gained an rhigh
+       part that cancels the trim's temperature drift.
+     - Rows ``testpin_sigma`` (at most 0.75%, four sigma within 3%) and
+       ``trim_sigma`` (stretch). Trim with mismatch: 1.81% worst, sigma 0.56%
+       at slow_cold; 2.19%, sigma 0.56% at slow_hot.
+   * - C4
+     - ``mu_min`` measures the output coil at 0.1 GHz, not the amplifier.
+     - minor
+     - ``lna_sp`` also prints mu over the points where abs(S21) exceeds 1, and
+       the greatest abs(Gamma_in) over 0.1 to 10 GHz with the shunt coil
+       lossless (a bound for its lower resistance below 1 GHz).
+     - ``mu_gain_band_min`` 1.011 to 1.015 and ``gamma_in_max`` 0.916 to
+       0.928 over the five corners; ``tests/test_rf.py``.
+   * - C5
+     - ``make size`` printed a result with arguments missing.
+     - major
+     - No defaults for BETA, RS, F or CORNER.
+     - ``tests/test_make.py`` leaves out each argument in turn.
+   * - C6
+     - Q4, the reference's pair and Q1 at the edge of, or outside, the
+       npn13G2 model's range.
+     - minor
+     - Q4's divider is 4 units over 33 (VCE 0.421 V at fast_hot, ATEST at
+       1.4 V). Q1 has 0.459 V at slow_hot. The pair stays at 0.56 to 0.63 V
+       at fast_hot, because 0.65 V would need about ten times its current.
+     - ``testmode`` prints ``vce_q4_min_on_v`` and ``vce_q3_min_on_v``;
+       ``lna_sp`` prints ``vce_q1_v``; ``make case CASE=ptat_dense`` (pair at
+       four times the density, schematic) moved the trim at fast_hot from
+       0.54% to 1.79%, before the rhigh part was added.
+
+The bias loop (the DAC into vb, Qref through Rref, Cdec on vb) shows no
+peaking on the extracted core at tt, slow_hot and fast_cold: the ``bias_loop``
+row of ``signoff/core.toml`` reads 0 dB.

@@ -23,59 +23,63 @@ transistor sends its current to the analog test pin.
 
 ## Results
 
-Every figure below comes from the schematic: all blocks as kit transistors,
-resistors and capacitors, with estimated wire loads and lumped Q = 15 coils. The
-core is not drawn yet, so no figure is from an extracted layout. Each was made
-by `signoff sim signoff/ganmatch.toml BENCH --corner CORNER` (one bench at one
-corner), and `make test` on a clean clone gave the same figures. The noise
-figure is a `.noise` estimate referred to 290 K.
+The core (Q1 with the replica and Qref, Q2, Q4, the trim DAC and the bias mirror)
+is drawn in Magic (`layout/core.tcl`, 306 by 197 um, `doc/core_layout.png`) and
+passes the kit's DRC and LVS (`signoff run signoff/core.toml`). The large MIMs
+(Cbyp) and the coils stay outside it. The extracted column comes from the CI run
+of `signoff run signoff/ganmatch.toml` on a clean clone, in which every bench
+simulates the extracted core (capacitance only) with the other blocks as
+schematic. The schematic column comes from `signoff sim signoff/ganmatch.toml
+lna_sp --corner CORNER --schematic` runs before Lg was retuned for the
+extraction, and the DC rows equal the extracted ones, because the extraction adds
+only capacitance. The noise figure is a `.noise` estimate referred to 290 K.
 
-| Row | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| Noise figure at 2.45 GHz | at most 3.3 dB | 1.10 dB | 1.51 dB (slow_hot) | lna_sp |
-| S21, 2.4 to 2.5 GHz | at least 13 dB | 18.39 dB | 16.90 dB (slow_hot) | lna_sp |
-| S11, 2.4 to 2.5 GHz | at most -8 dB (stretch -10 dB) | -16.80 dB | -12.56 dB (slow_hot) | lna_sp |
-| Stability mu, 0.1 to 10 GHz | at least 1 | 1.0001 | 1.0001 (every corner) | lna_sp |
-| Collector current after trim | within 5% | 0.39% | 3.14% (slow_hot) | trim |
-| The same, 20 mismatch seeds at tt | within 5% | 2.36% worst | | trim |
-| Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | 0.28% | 0.41% (fast_cold) | testmode |
-| The same, 20 mismatch seeds at tt | within 3% | 2.26% worst | | testmode |
-| Reference settled after VDDA passes 1.71 V, 1 us to 1 ms ramps | at most 2 us | 1.10 us (1 us ramp) | 1.40 us (slow_hot, 1 us ramp) | startup |
-| Supply current, test mode off | at most 10 mA | 5.41 mA | | whole |
-| Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | 18.43 dB | 17.23 dB (slow_hot) | whole |
-| IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | -11.75 dBm | | iip3 |
+| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst corner | Margin |
+|---|---|---|---|---|---|
+| Noise figure at 2.45 GHz | at most 3.3 dB | 1.59 dB | 1.13 dB | 1.58 dB (slow_hot) | 52% |
+| S21, 2.4 to 2.5 GHz | at least 13 dB | 17.66 dB | 18.81 dB | 17.23 dB (slow_hot) | 33% |
+| S11, 2.4 to 2.5 GHz | at most -8 dB (stretch -10 dB) | -12.69 dB | -13.54 dB | -11.50 dB (slow_hot) | 44% |
+| Stability mu, 0.1 to 10 GHz | at least 1 | 1.0001 | 1.0001 | 1.0001 (every corner) | none, see below |
+| Collector current after trim | within 5% | | 0.13% | 1.50% (fast_cold) | 70% |
+| The same with 20 mismatch samples at tt, slow_cold, slow_hot | within 5% | | | 2.19% (slow_hot), sigma 0.56 to 0.89% | 56% |
+| Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | | 0.28% | 0.42% (fast_cold) | 86% |
+| The same, 20 mismatch samples at tt | within 3% | | | 1.44%, sigma 0.68% | 52% |
+| Reference settled after VDDA passes 1.71 V, 1 us to 1 ms ramps | at most 2 us | | | 1.12 us (slow_hot, 1 us ramp) | 44% |
+| Supply current, test mode off | at most 10 mA | | 5.53 mA | | 45% |
+| Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | | 18.86 dB | 17.56 dB (slow_hot) | 35% |
+| IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | | -12.41 dBm, missed | | |
+| Peaking of the bias loop (core alone) | at most 3 dB | | 0 dB | 0 dB (slow_hot, fast_cold) | |
 
 ![S-parameters at tt](doc/lna_sp_tt.png)
 
-The plot is made by `doc/plot.py` from the lna_sp run at tt (schematic,
-trimmed code 16). At tt the ramps of 10 us, 100 us and 1 ms settle before VDDA passes 1.71 V
-(0 us). The startup row was run at every corner with the 1 us and 1 ms ramps,
-and at tt with all four. The bias current moves by 1.22 %/V over 1.71 to
-1.89 V at fast_hot (`line` bench). At the reset code Q1's VCE is 0.55 V at slow_cold and 0.52 V
-at slow_hot (testmode runs). At the trimmed code it is 0.51 V at slow_cold and 0.47 V at
-slow_hot (lna_sp runs). The trimmed codes were 16 at tt, 24 at the slow corners and 9 at the fast
-corners. At every corner mu reaches its least value at 0.1 GHz, where Ld
-shorts the output and mu is 1/abs(S22), just above 1. Rows not met and parts
-not yet built are listed in `signoff/pending`. After `make test` the table of
-every row at every corner is in `build/signoff/ganmatch/spec/table.md`.
+The plot is made by `doc/plot.py` from an lna_sp run at tt on the schematic of the
+first cut, before the core was drawn. The trimmed codes are 16 at tt, 25 at the
+slow corners and 8 at the fast corners. Beside the mu row, lna_sp prints mu over
+the points where abs(S21) exceeds 1 (1.011 to 1.015 over 1.1 to 5.2 GHz) and the
+greatest input reflection with the shunt coil lossless (0.916 to 0.928). The
+crossings of the specification's ranges are in `doc/crossings.rst` (`make
+crossings`, outside CI), where every figure is met. Rows not met and parts not
+yet built are listed in `signoff/pending`. After `make test` the table of every
+row is in `build/signoff/ganmatch/spec/table.md`.
 
 ## Known limits
 
-- The core is not drawn, so every RF figure is from the schematic with
-  estimated wire loads, while the specification judges the extracted core.
-- mu sits just above 1 at 0.1 GHz at every corner, where the output is a
-  nearly lossless reactance.
-- At fast_hot with ATEST forced at 1.4 V, Q4's VCE is 0.397 V, at the edge
-  of the npn13G2 model's 0.4 V range; the test-pin error there is 0.35%.
-- At fast_hot the delta-VBE pair and its zero-state shunt run below the
-  npn13G2 model's stated VBE range (0.56 to 0.62 V against 0.65 V), because
-  lifting them into range would cost about 0.35 mA against the reference's
-  0.05 mA budget.
+- The locked mu row sits at 1.0001 at 0.1 GHz at every corner, where the output
+  is a nearly lossless coil. Over the band with gain mu is at least 1.011.
+- The stretch IIP3 reads -12.41 dBm at tt, 0.4 dB short of -12 dBm.
+- The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
+  below the npn13G2 model's 0.65 V. Bringing it into range would take about ten
+  times the reference's current. A schematic case with the pair at four times
+  the density moved the trimmed current at fast_hot by 1.25 points.
+- b1 carries 76 fF and e1 88 fF to ground from the drawn arrays, so Lg was
+  retuned from 3.9 to 3.6 nH for the extraction.
+- With VDDA off, a tester that holds ATEST at 1.5 V drives 4.6 to 5.9 mA into
+  the pin through the path gate and the PMOS junctions to VDDA (supply-order
+  bench, `doc/crossings.rst`). ATEST must be forced only once VDDA is up.
+- CI took 1896 s on 8 cores (spec 1337 s, faults 535 s), just over the 30
+  minutes aimed at, mostly in the testmode bench with its 2 ns step cap.
 - The Verilog-A model, the logic bench, the reset test and the OpenROAD flow
   of the register are not built yet.
-- The blocks' shortest benches have not been run at the crossings of the
-  specification's ranges (slow and cold, fast and hot at low supply, passives
-  against transistors), so the corners are not closed.
 
 ## Ports
 
@@ -103,13 +107,13 @@ gives four more SCLK cycles after LOAD.
 
 The tester trims at 27 C and 1.80 V: in mode 01 with ATEST at 1.5 V it steps the
 code and keeps the one that puts 50 times the pin current nearest the target.
-`make size BETA=100 RS=50 F=2.45e9` prints that target (4.94 mA with Ls of
-0.3 nH), and it scales with absolute temperature.
+`make size BETA=100 RS=50 F=2.45e9` prints that target (5.04 mA with Ls of
+0.3 nH, 100 emitters, 2 replica units), and it scales with absolute temperature.
 
 ## Set-up
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
-ngspice 45 with XSPICE d_cosim, Icarus Verilog, the IHP SG13G2 kit under
+ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under
 `PDK_ROOT`, GNU make and Python 3 with pytest and matplotlib. `signoff` is the
 project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF
 OPEN means that every failure is on the pending list.
@@ -119,8 +123,12 @@ OPEN means that every failure is on the pending list.
 
 Other targets: `make size BETA=100 RS=50 F=2.45e9`, `make sim CORNER=slow`
 (lna_sp, `.sp` and `.noise` on the whole circuit), `make trim CORNER=fast`,
-`make testmode`, `make whole`, `make startup`, `make line CORNER=fast_hot`.
-CORNER takes tt, slow, fast, all, or a corner's name.
+`make testmode`, `make whole CORNER=tt`, `make startup CORNER=tt`, `make line
+CORNER=fast_hot`, `make layout`, `make layout_png`, `make crossings` and `make
+case CASE=emitter_bus_matched BENCH=trim CORNER=slow_hot`. CORNER takes tt,
+slow, fast, all, or a corner's name, and has no default. The kit's KLayout deck,
+which signoff's DRC runs, holds the LU.b and wide-line spacing rules, so the
+project keeps no script of its own for them.
 
 ## Layout of the repository
 
@@ -129,6 +137,9 @@ CORNER takes tt, slow, fast, all, or a corner's name.
 | circuits/ | one SPICE subcircuit a block; `generate.py` types out the five regular ones |
 | rtl/ | the serial register and its d_cosim wrapper |
 | ganmatch/ | sizing, the command benches and their measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases, planted faults |
+| layout/ | the Magic script of the core, its strip arithmetic and its plot |
+| benches/ | the core's own bias-loop deck |
+| crossings/ | the configuration and runner of the crossings, outside CI |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest cases, planted faults, schematic cases |
 | doc/ | design review and design failures |
