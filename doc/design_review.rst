@@ -210,7 +210,7 @@ schematic.
      - ``testmode`` prints ``vce_q4_min_on_v`` and ``vce_q3_min_on_v``;
        ``lna_sp`` prints ``vce_q1_v``; ``make case CASE=ptat_dense`` (pair at
        four times the density, schematic) moved the trim at fast_hot from
-       0.54% to 1.79%, before the rhigh part was added.
+       1.09% to 0.43%.
 
 The bias loop (the DAC into vb, Qref through Rref, Cdec on vb) shows no
 peaking on the extracted core at tt, slow_hot and fast_cold: the ``bias_loop``

@@ -128,3 +128,18 @@ Start-up bench read half of Qref
   Symptom: the conducting state read 101 uA against 202 uA at tt. Cause: the
   bench probed two named Qref units after Qref grew to four. Fix: the bench
   finds Qref's units in the netlist it is given, schematic or extracted.
+
+Trimmed current off its PTAT target at the slow corners
+  Symptom: after the 27 C trim the current was 2.3% high at slow_cold and
+  2.8% low at slow_hot, and 20 mismatch samples at slow_cold reached 4.66%.
+  Cause: the reference current rose less than PTAT, because XRP (rppd, +170
+  ppm/K) grows with temperature and the base currents drawn from the DAC move
+  with beta. Fix: part of XRP is rhigh (-2300 ppm/K, w=2u l=0.5u), with the
+  rppd part shortened to 11.1 um. The worst trimmed error is 1.5% (fast_cold)
+  and 2.19% with mismatch.
+
+Start-up transient stopped at slow_hot
+  Symptom: "timestep too small" in a core HBT during the 10 us ramp at
+  slow_hot, on the extracted core. Fix: reltol of 1e-4 and 100 iterations a
+  step in the ramped run (a 10 ns step cap also passed, at four times the run
+  time for the long ramps).

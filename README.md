@@ -70,7 +70,8 @@ row is in `build/signoff/ganmatch/spec/table.md`.
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V. Bringing it into range would take about ten
   times the reference's current. A schematic case with the pair at four times
-  the density moved the trimmed current at fast_hot by 1.25 points.
+  the density (`make case CASE=ptat_dense BENCH=trim CORNER=fast_hot`) moved the
+  trimmed current at fast_hot from 1.09% to 0.43%.
 - b1 carries 76 fF and e1 88 fF to ground from the drawn arrays, so Lg was
   retuned from 3.9 to 3.6 nH for the extraction.
 - With VDDA off, a tester that holds ATEST at 1.5 V drives 4.6 to 5.9 mA into
