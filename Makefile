@@ -18,11 +18,15 @@ required = $(if $($(1)),,$(error $(1) is missing: make size BETA=100 RS=50 F=2.4
 all: build
 	signoff sim $(CONFIG) lna_sp whole --corner tt --samples 0
 
-build: build/ctrl.vvp layout
+build: build/ctrl.vvp build/model/ganmatch.osdi layout
 
 build/ctrl.vvp: rtl/ganmatch_ctrl.sv rtl/ganmatch_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
+
+build/model/ganmatch.osdi: model/ganmatch.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # DRAWN CORE
 # Magic reads a stale core.mag from its folder before the script's own cell, so none is kept.
@@ -63,6 +67,16 @@ line: build
 startup: build
 	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) startup --corner $(corner) &&) true
 
+# MODEL SWEEPS
+# Not run in CI: the model bench at each corner, then the model over frequency, power,
+# code and temperature. The records in doc/sweeps are kept, failed sweeps too.
+.PHONY: sweeps
+sweeps: build
+	rm -rf build/sweeps && mkdir -p build/sweeps
+	printf '%s\n' $(corners_all) | xargs -P 5 -I{} sh -c \
+	  'signoff sim $(CONFIG) model --corner {} --samples 0 --out build/sweeps/{} >build/sweeps/{}.log 2>&1 || echo "model bench failed at {}"'
+	$(PYTHON) -m ganmatch.sweeps build/sweeps doc/sweeps
+
 # CROSSINGS
 # Not run in CI: the shortest bench of each block at every crossing, four at a time.
 .PHONY: crossings
@@ -70,8 +84,9 @@ crossings: build
 	$(PYTHON) crossings/run.py
 
 # SCHEMATIC CASES
-# A case patch is applied to a copy of the sources under build/cases, and one bench
-# runs there at one corner on the schematic.
+# A case patch, or a planted fault's, is applied to a copy of the sources under
+# build/cases, and one bench runs there at one corner on the schematic.
+CASE_PATCH = $(if $(CASE),$(or $(firstword $(wildcard tests/cases/$(CASE).patch tests/faults/$(CASE).patch)),$(error no tests/cases/$(CASE).patch or tests/faults/$(CASE).patch)))
 case: build
 	$(if $(CASE),,$(error CASE is missing: make case CASE=emitter_bus_matched BENCH=trim CORNER=slow_hot))
 	$(if $(BENCH),,$(error BENCH is missing: make case CASE=emitter_bus_matched BENCH=trim CORNER=slow_hot))
@@ -79,7 +94,8 @@ case: build
 	rm -rf build/cases/$(CASE) && mkdir -p build/cases/$(CASE)/build
 	git ls-files | tar -cf - -T - | tar -xf - -C build/cases/$(CASE)
 	cp build/ctrl.vvp build/cases/$(CASE)/build/
-	cd build/cases/$(CASE) && patch -p1 -s < tests/cases/$(CASE).patch && \
+	mkdir -p build/cases/$(CASE)/build/model && cp build/model/ganmatch.osdi build/cases/$(CASE)/build/model/
+	cd build/cases/$(CASE) && patch -p1 -s < $(CASE_PATCH) && \
 	  signoff sim $(CONFIG) $(BENCH) --corner $(CORNERS) --samples 0 --schematic
 
 pytest:

@@ -1,0 +1,157 @@
+from pathlib import Path
+
+import pytest
+
+from ganmatch import model
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# DAC FIT
+
+def test_fit_code_finds_slope_and_fixed_part():
+    codes = list(range(32))
+    slope, fixed = model.fit_code(codes, [2e-6 * (48 + code) for code in codes])
+    assert slope == pytest.approx(2e-6)
+    assert fixed == pytest.approx(48)
+
+
+def test_fit_code_sees_a_halved_fixed_part():
+    codes = list(range(32))
+    _, fixed = model.fit_code(codes, [2e-6 * (24 + code) for code in codes])
+    assert fixed == pytest.approx(24)
+
+
+def test_fit_code_refuses_a_falling_current():
+    with pytest.raises(model.ModelError):
+        model.fit_code([0, 1, 2], [3e-3, 2e-3, 1e-3])
+
+
+def test_fit_code_refuses_unequal_lists():
+    with pytest.raises(model.ModelError):
+        model.fit_code([0, 1, 2], [1e-3, 2e-3])
+
+
+# ERRORS
+
+def test_worst_relative_pct_in_both_orders():
+    assert model.worst_relative_pct([1.0, 2.2], [1.0, 2.0]) == pytest.approx(10)
+    assert model.worst_relative_pct([2.2, 1.0], [2.0, 1.0]) == pytest.approx(10)
+    assert model.worst_relative_pct([0.9], [1.0]) == pytest.approx(10)
+
+
+def test_worst_relative_pct_refuses_a_zero_reference():
+    with pytest.raises(model.ModelError):
+        model.worst_relative_pct([1.0], [0.0])
+
+
+def test_worst_difference_db_reads_s21_in_both_orders():
+    flat = [[2.4e9, 0, 0, 10 + 0j, 0], [2.5e9, 0, 0, 10 + 0j, 0]]
+    tilted = [[2.4e9, 0, 0, 10 + 0j, 0], [2.5e9, 0, 0, 5 + 0j, 0]]
+    assert model.worst_difference_db(tilted, flat) == pytest.approx(6.0206, abs=1e-3)
+    assert model.worst_difference_db(flat, tilted) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_worst_difference_db_refuses_other_frequencies():
+    with pytest.raises(model.ModelError):
+        model.worst_difference_db([[2.4e9, 0, 0, 1, 0]], [[2.5e9, 0, 0, 1, 0]])
+
+
+# NETLIST READING
+
+def test_spice_number_suffixes():
+    assert model.spice_number("3.6n") == pytest.approx(3.6e-9)
+    assert model.spice_number("15f") == pytest.approx(15e-15)
+    assert model.spice_number("2meg") == pytest.approx(2e6)
+    assert model.spice_number("0.05") == pytest.approx(0.05)
+    with pytest.raises(model.ModelError):
+        model.spice_number("ohm")
+
+
+def test_circuit_passives_from_the_circuit():
+    text = "\n".join((ROOT / name).read_text() for name in ("circuits/ganmatch.sp", "circuits/lna.sp"))
+    kit, plain = model.circuit_passives(text)
+    assert kit["cbyp"][1] == 7
+    assert "cap_cmim" in kit["cin"][0]
+    assert "rppd" in kit["rq"][0]
+    assert plain["lg"] == pytest.approx(3.6e-9)
+    assert plain["rwed"] == pytest.approx(0.05)
+
+
+def test_circuit_passives_refuses_a_missing_coil():
+    text = (ROOT / "circuits/ganmatch.sp").read_text().replace("xlg ", "xlgx ")
+    with pytest.raises(model.ModelError):
+        model.circuit_passives(text + (ROOT / "circuits/lna.sp").read_text())
+
+
+def test_extracted_wires_sums_onto_model_nodes(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core b1 e1 c2 vss\n"
+                       "Cw0 b1 e1 10f\nCw1 e1 b1 5f\nCw2 b1 vss 20f\nCw3 b1 net_7 1f\n"
+                       "Cw4 xlna_casc vss 3f\nCw5 c2 vss 4f\nXq c b e vss npn13G2\n.ends core\n")
+    wires = model.extracted_wires(netlist)
+    assert wires["cw_be"] == pytest.approx(15e-15)
+    assert wires["cw_b"] == pytest.approx(21e-15)
+    assert wires["cw_c"] == pytest.approx(3e-15)
+    assert wires["cw_c2"] == pytest.approx(4e-15)
+    assert wires["cw_e"] == 0
+
+
+def test_extracted_wires_refuses_a_netlist_without_core(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\nC1 a b 1f\n.ends other\n")
+    with pytest.raises(model.ModelError):
+        model.extracted_wires(netlist)
+
+
+def test_card_reads_showmod():
+    text = "card_begin\n model x\n\n        rbx    25.86\n         re    28.52\n        rbp    22\n        xrb    0.9\n" \
+           "        xre    -0.42\ncard_end\n"
+    card = model.card(text)
+    assert card["rbx"] == pytest.approx(25.86)
+    assert card["xre"] == pytest.approx(-0.42)
+
+
+def test_card_refuses_a_missing_figure():
+    with pytest.raises(model.ModelError):
+        model.card("card_begin\n        rbx    25.86\ncard_end\n")
+    with pytest.raises(model.ModelError):
+        model.card("no markers here")
+
+
+# PARAMETERS FROM THE RUNS
+
+def synthetic_runs():
+    unit = {"ic": 50e-6, "ib": 0.1e-6, "gm": 50e-6 / (1.02 * 0.025865), "vbe": 0.77, "cbe": 3e-15, "cbex": 0.0,
+            "cbc": 0.4e-15, "cbcx": 0.0, "cbep": 0.9e-15, "cbcp": 1.2e-15, "gx": 1 / 80}
+    values = {f"q1_{name}": value for name, value in unit.items()}
+    values.update({f"q2_{name}": value * (16 if name in ("ic", "ib", "gm") else 1) for name, value in unit.items()})
+    values.update({"q1_cbe_low": 2.5e-15, "q1_gm_low": unit["gm"] / 2, "ic_q1": 5e-3, "v_ed": 0.3015,
+                   "v_vb": 1.2, "v_b1": 1.175, "v_vcas": 1.6})
+    card = {"rbx": 20.0, "re": 28.0, "rbp": 22.0, "xrb": 0.0, "xre": 0.0}
+    passives = {"cin": 8e-12, "cex": 0.1e-12, "cbyp": 8e-12, "ct": 3.4e-12, "cout": 1.3e-12, "rsh": 30.0, "rq": 250.0}
+    plain = {"lsh": 15e-9, "lg": 3.6e-9, "ls": 0.3e-9, "ld": 1e-9, "cw_in": 15e-15, "cw_out": 15e-15, "cw_ed": 10e-15, "rwed": 0.05}
+    wires = {name: 0.0 for name in model.WIRE_PARAMETERS.values()}
+    return values, card, passives, plain, wires
+
+
+def test_parameters_split_cbe_and_scale_to_the_array():
+    values, card, passives, plain, wires = synthetic_runs()
+    result = model.parameters(values, card, passives, plain, wires, 27.0, 1.8, 2e-6 * 25, 48.0)
+    gm = values["q1_gm"]
+    assert result["tf"] == pytest.approx(0.5e-15 / (gm / 2))
+    assert result["cje"] == pytest.approx((3e-15 - result["tf"] * gm) * 100)
+    assert result["nf"] == pytest.approx(1.02, rel=1e-3)
+    assert result["beta"] == pytest.approx(500)
+    assert result["rb"] == pytest.approx(1.0)
+    assert result["iu"] == pytest.approx(2e-6)
+    assert result["cbyp"] == pytest.approx(56e-12)
+    assert result["rfeed"] == pytest.approx(0.025 / 10e-6)
+    assert result["rdeg"] == pytest.approx(0.3015 / 5.01e-3)
+
+
+def test_parameters_refuse_a_transistor_that_is_off():
+    values, card, passives, plain, wires = synthetic_runs()
+    values["q2_ic"] = 0.0
+    with pytest.raises(model.ModelError):
+        model.parameters(values, card, passives, plain, wires, 27.0, 1.8, 5e-5, 48.0)
