@@ -77,6 +77,22 @@ sweeps: build
 	  'signoff sim $(CONFIG) model --corner {} --samples 0 --out build/sweeps/{} >build/sweeps/{}.log 2>&1 || echo "model bench failed at {}"'
 	$(PYTHON) -m ganmatch.sweeps build/sweeps doc/sweeps
 
+# DATASHEET
+# Not run in CI. The schematic columns come from lna_sp on the schematic at each
+# corner; the tables and plots read a whole signoff run in build/signoff/ganmatch,
+# which RUN_NAME names, and the records of make sweeps.
+.PHONY: schematic_rf datasheet
+schematic_rf: build
+	rm -rf build/schematic && mkdir -p build/schematic
+	printf '%s\n' $(corners_all) | xargs -P 5 -I{} sh -c \
+	  'signoff sim $(CONFIG) lna_sp --corner {} --samples 0 --schematic --out build/schematic/{} >build/schematic/{}.log 2>&1 || echo "lna_sp failed on the schematic at {}"'
+
+datasheet:
+	$(if $(RUN_NAME),,$(error RUN_NAME is missing: make datasheet RUN_NAME="release run of signoff run signoff/ganmatch.toml"))
+	test -f build/signoff/ganmatch/report.json || { echo "no whole run in build/signoff/ganmatch"; exit 1; }
+	$(PYTHON) -m ganmatch.table build/signoff/ganmatch --view extracted --schematic build/schematic --run-name "$(RUN_NAME)" doc/electrical.rst
+	$(PYTHON) -m ganmatch.curves build/signoff/ganmatch doc/sweeps doc/curves
+
 # CROSSINGS
 # Not run in CI: the shortest bench of each block at every crossing, four at a time.
 .PHONY: crossings

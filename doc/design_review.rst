@@ -38,7 +38,11 @@ Findings of the first review
        and 11 all select the dump.
      - ``testmode`` probes Vcas, VCE(Q2), VCE(Q4) and VCE(Q1) through entry,
        ATEST at 1.4 V, 1.6 V and 0.9 V, ATEST open, and exit
-       (``vcas_shift_mv``, ``vce_q2_min_v``, ``vce_q4_min_on_v``).
+       (``vcas_shift_mv``, ``vce_q2_min_v``, ``vce_q4_min_on_v``). The
+       register's side is held by the logic testbench (row ``logic_bench``),
+       which checks every cycle that both gates are open for two SCLK cycles
+       at each mode change and that 10 and 11 select the dump, and by the
+       planted fault ``dead_time``, which it catches.
    * - R3
      - ngspice-45 gives a resistor with its own temp = 16.85 the noise of
        317 K, so a noise figure formed that way is off by up to 0.09 in F.
@@ -215,3 +219,33 @@ schematic.
 The bias loop (the DAC into vb, Qref through Rref, Cdec on vb) shows no
 peaking on the extracted core at tt, slow_hot and fast_cold: the ``bias_loop``
 row of ``signoff/core.toml`` reads 0 dB.
+
+Register sequences found by the logic testbench
+-----------------------------------------------
+
+The self-checking testbench (``rtl/tb/ganmatch_ctrl_tb.sv``) found no fault in
+the register, but it settled four sequences that the plan leaves open. The
+bench holds each of them as written here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Sequence
+     - Behaviour, and how the bench judges it
+   * - Reset while mode 01 is held
+     - The asynchronous reset opens the path gate and closes the dump at the
+       same instant, with no dead time. The reset state needs this, so the
+       bench exempts reset from the break-before-make check. A tester should
+       reset only with the register in a dump mode.
+   * - LOAD on the edge where a dead time ends
+     - The decode works from the mode held before the edge, so the old target
+       can close for one cycle after a new mode is loaded. Both closings still
+       follow two open cycles. The tester never loads there, and the bench
+       accepts a closing asked for by the mode before or after the edge.
+   * - Changes among 00, 10 and 11
+     - All three select the dump, so the dump stays closed and no dead time
+       is taken. Reloading the same mode leaves both gates alone.
+   * - Shift register after reset
+     - It clears, so SDO reads 0 until seven bits are shifted in.
+

@@ -143,3 +143,28 @@ Start-up transient stopped at slow_hot
   slow_hot, on the extracted core. Fix: reltol of 1e-4 and 100 iterations a
   step in the ramped run (a 10 ns step cap also passed, at four times the run
   time for the long ramps).
+
+Model gain 7 dB above the transistors
+  Symptom: the first Verilog-A model read S21 of 25.7 dB against 18.8 dB at tt,
+  with S22 near 0 dB, and a 1 ohm Rq across the tank only halved the output.
+  Cause: OpenVAF gave a wrong small-signal result for Q2's soft saturation,
+  first with max() as the floor of VCE and then with tanh() of a square-root
+  floor; a plain SPICE tank and the same tank in Verilog-A alone agreed. Fix:
+  VCE is floored by a soft-plus, and Q2 gained its emitter and base
+  resistance. The model now reads 0.7 to 1.3 dB above the transistors.
+
+Model noise figure 0.2 dB below the transistors
+  Symptom: with Q1, the coils and the feeds alone, the model read 0.13 to 0.23
+  dB low. Cause: Q2's six units make 0.05 of noise factor through the
+  capacitance at the cascode node, and the kit's VBIC adds noise of its
+  parasitic base resistance rbp comparable to rbx's. Fix: Q2's base
+  resistance, base shot noise and emitter resistance are in the model, and
+  the parasitic pnp's capacitances and rbp sit around Q1 as in VBIC. The rbp
+  noise still reads about a hundred times lower in the model, and the model
+  stays 0.07 to 0.23 dB below the transistors.
+
+Model bench slow at slow_hot
+  Symptom: the model bench took over 4 minutes at slow_hot, against 50 s at
+  tt. Cause: a 32-point code sweep in normal mode at 85 C needed dynamic gmin
+  stepping at most points. Fix: the transistors' current against code is taken
+  at five codes (0, 8, 16, 24 and 31), 74 s at slow_hot.

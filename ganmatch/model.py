@@ -9,6 +9,9 @@ from ganmatch import design, lna_sp, noise, rf, spice, testbench, trim
 BAND = (2.4e9, 2.5e9)
 BAND_SWEEP = "ac lin 11 2.4e9 2.5e9"
 CODES = 2 ** design.CODE_BITS
+# At the slow corners an operating point in normal mode can take seconds, so the
+# transistors' current against code is taken at five codes there, not swept.
+CORNER_CODES = (0, 8, 16, 24, 31)
 MIRROR_RATIO = 25  # Q1's 100 units against the reference transistor's 4
 Q2_UNITS = 6
 
@@ -141,10 +144,13 @@ def transistor_control(corner, target):
               "alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0",
               f"noise v(rfout) vsrc lin 1 {design.FREQUENCY:g} {design.FREQUENCY:g}",
               "let density = inoise_spectrum", "print density"]
-    # a second bias point separates Cbe's depletion part from tf gm
-    lines += ["alter @vcode[dc] = 0", "op", f"let q1_cbe_low = @{q1[0]}[cbe] + @{q1[0]}[cbex]",
-              f"let q1_gm_low = @{q1[0]}[gm]", "print q1_cbe_low q1_gm_low"]
-    lines += [f"dc vcode 0 {CODES - 1} 1"] + sum_lines + ["wrdata ic_corner.txt ic_code"]
+    # code 0 is a second bias point, which separates Cbe's depletion part from tf gm
+    for code in CORNER_CODES:
+        lines += [f"alter @vcode[dc] = {code}", "op"] + testbench.q1_current_lines(netlist, f"ic_corner_{code}")
+        lines += [f"print ic_corner_{code}"]
+        if code == 0:
+            lines += [f"let q1_cbe_low = @{q1[0]}[cbe] + @{q1[0]}[cbex]", f"let q1_gm_low = @{q1[0]}[gm]",
+                      "print q1_cbe_low q1_gm_low"]
     return lines
 
 
@@ -323,7 +329,7 @@ def main():
 
     model_text = spice.run(model_deck(corner, model_values, code), folder / "model", "model")
     steps = [spice.value(model_text, f"ic_code_{step}") for step in range(CODES)]
-    corner_currents = code_table(folder / "transistors" / "ic_corner.txt")
+    corner_currents = [spice.value(transistor_text, f"ic_corner_{code}") for code in CORNER_CODES]
 
     nf_transistors = noise.noise_figure_db(spice.value(transistor_text, "density") ** 2, design.SOURCE_OHM, corner["temp"])
     nf_model = noise.noise_figure_db(spice.value(model_text, "density") ** 2, design.SOURCE_OHM, corner["temp"])
@@ -339,7 +345,9 @@ def main():
     print(f"s21_error_db = {worst_difference_db(rows_model, rows_transistors):.4f}")
     print(f"ic_transistors_ma = {spice.value(transistor_text, 'ic_q1') * 1e3:.4f}")
     print(f"ic_model_ma = {spice.value(model_text, 'ic_model') * 1e3:.4f}")
-    print(f"ic_code_error_pct = {worst_relative_pct(steps, corner_currents):.4f}")
+    print(f"ic_code_error_pct = {worst_relative_pct([steps[code] for code in CORNER_CODES], corner_currents):.4f}")
+    for code, current in zip(CORNER_CODES, corner_currents):
+        print(f"ic_transistors_code{code}_ma = {current * 1e3:.5f}")
     print(f"dac_fixed_units = {fixed:.3f}")
     print(f"iu_ua = {model_values['iu'] * 1e6:.4f}")
     print(f"rb_ohm = {model_values['rb']:.4f}")

@@ -54,6 +54,11 @@ def bench_figures(folder):
     return spice.values(log.read_text())
 
 
+def bench_transistor_current(figures, code, folder):
+    """The transistors' current at a code, which the model bench prints in its log."""
+    return bench_figure(figures, f"ic_transistors_code{code}_ma", folder) / 1e3
+
+
 def bench_figure(figures, name, folder):
     if name not in figures:
         raise SweepError(f"{folder / 'command.log'} holds no {name}")
@@ -181,9 +186,11 @@ def corner_sweeps(root, corner, out):
 
     text = spice.run(code_deck(values, temp_c), work, "code")
     model_currents = echoed(text, "ic_code", model.CODES)
-    transistor_currents = model.code_table(folder / "transistors" / "ic_corner.txt")
+    transistors = bench_figures(folder)
+    transistor_currents = {code: bench_transistor_current(transistors, code, folder) for code in model.CORNER_CODES}
     write_csv(out / f"ic_code_{corner}.csv", ("code", "ic_model_ma", "ic_transistors_ma"),
-              [(code, model_currents[code] * 1e3, transistor_currents[code] * 1e3) for code in range(model.CODES)])
+              [(code, model_currents[code] * 1e3, transistor_currents[code] * 1e3 if code in transistor_currents else "")
+               for code in range(model.CODES)])
 
     nf_245 = min(rows, key=lambda row: abs(row[0] - 2.45))
     s21_band = min(row[2] for row in rows if 2.4 - 1e-9 <= row[0] <= 2.5 + 1e-9)

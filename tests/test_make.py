@@ -34,3 +34,14 @@ def test_corner_targets_need_a_corner(words, message):
     result = make(*words)
     assert result.returncode != 0
     assert message in result.stderr
+
+
+@pytest.mark.parametrize("words, message", [
+    (["-n", "datasheet"], "RUN_NAME is missing"),
+    (["-n", "case", "BENCH=trim", "CORNER=tt"], "CASE is missing"),
+    (["-n", "case", "CASE=nosuchcase", "BENCH=trim", "CORNER=tt"], "no tests/cases/nosuchcase.patch"),
+])
+def test_argument_targets_fail_without_their_arguments(words, message):
+    result = make(*words)
+    assert result.returncode != 0
+    assert message in result.stderr

@@ -114,19 +114,23 @@ code and keeps the one that puts 50 times the pin current nearest the target.
 ## Set-up
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
-ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under
-`PDK_ROOT`, GNU make and Python 3 with pytest and matplotlib. `signoff` is the
+ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout,
+Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts under `FLOW_HOME`, the IHP
+SG13G2 kit under `PDK_ROOT`, GNU make and Python 3 with pytest and matplotlib. `signoff` is the
 project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF
 OPEN means that every failure is on the pending list.
 
-    make all     # builds the register for d_cosim, then simulates the whole circuit at tt
+    make all     # builds the register for d_cosim, the model and the core, then simulates the whole circuit at tt
     make test    # pytest, then signoff run on each configuration in signoff/
 
 Other targets: `make size BETA=100 RS=50 F=2.45e9`, `make sim CORNER=slow`
 (lna_sp, `.sp` and `.noise` on the whole circuit), `make trim CORNER=fast`,
 `make testmode`, `make whole CORNER=tt`, `make startup CORNER=tt`, `make line
-CORNER=fast_hot`, `make layout`, `make layout_png`, `make crossings` and `make
-case CASE=emitter_bus_matched BENCH=trim CORNER=slow_hot`. CORNER takes tt,
+CORNER=fast_hot`, `make layout`, `make layout_png`, `make crossings`, `make
+sweeps` (the model over frequency, power, code and temperature, records in
+`doc/sweeps`), `make schematic_rf`, `make datasheet RUN_NAME=...` (the datasheet's tables and plots from a whole run and the
+sweeps) and `make case CASE=emitter_bus_matched BENCH=trim CORNER=slow_hot`
+(CASE also takes a planted fault's name). CORNER takes tt,
 slow, fast, all, or a corner's name, and has no default. The kit's KLayout deck,
 which signoff's DRC runs, holds the LU.b and wide-line spacing rules, so the
 project keeps no script of its own for them.
@@ -136,11 +140,13 @@ project keeps no script of its own for them.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `generate.py` types out the five regular ones |
-| rtl/ | the serial register and its d_cosim wrapper |
+| rtl/ | the serial register, its d_cosim wrapper, and its testbench and reset test (rtl/tb) |
+| model/ | the Verilog-A model of the amplifier |
+| flow/ | the OpenROAD flow configuration and constraints of the register |
 | ganmatch/ | sizing, the command benches and their measurements |
 | layout/ | the Magic script of the core, its strip arithmetic and its plot |
 | benches/ | the core's own bias-loop deck |
 | crossings/ | the configuration and runner of the crossings, outside CI |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults, schematic cases |
-| doc/ | design review and design failures |
+| doc/ | datasheet, design review, design failures, crossings, model sweep records |
