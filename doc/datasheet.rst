@@ -101,9 +101,10 @@ moving SDI and LOAD a quarter period after SCLK falls.
      - 00
      - 01 replica to ATEST; 00, 10 and 11 replica to VDDA
 
-The tester trims at 27 C and 1.80 V. In mode 01 with ATEST at 1.5 V it steps
-the code and keeps the one that puts 50 times the pin current nearest the
-target, 5.04 mA (``make size BETA=100 RS=50 F=2.45e9``). ATEST must be forced
+The tester trims at 27 C and 1.80 V. In mode 01 with ATEST at 1.5 V it finds
+by successive approximation the highest code that keeps 50 times the pin
+current at or below the target, and keeps that code or the next, whichever is
+nearer. The target is 5.04 mA (``make size BETA=100 RS=50 F=2.45e9``). ATEST must be forced
 only once VDDA is up: with VDDA off, a tester holding ATEST at 1.5 V drives
 4.6 to 5.9 mA into the pin. A reset should be given only with the register in
 a dump mode, because it closes the dump at once with no dead time.
@@ -140,7 +141,75 @@ the transistors: Q1's and Q2's operating point at the trimmed code and at code
 core, and the DAC's current against code at 27 C, from which Iu and the fixed
 part are fitted. It then simulates the model and the transistors side by side.
 
-.. include:: model.rst
+The model against the transistors at each corner, from the model bench of
+the release run (``signoff run signoff/ganmatch.toml --release``), on the
+extracted core. The NF error is the row ``model_nf`` (at most 0.4 dB). The S21
+error is the largest difference over 2.4 to 2.5 GHz, and the Ic error the
+largest over codes 0, 8, 16, 24 and 31 of the model, fitted at 27 C, against
+the transistors at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 13 13 12 13 12 13
+
+   * - Corner
+     - Code
+     - NF, transistors (dB)
+     - NF, model (dB)
+     - NF error (dB)
+     - S21, transistors (dB)
+     - S21 error (dB)
+     - Ic error (%)
+   * - tt
+     - 16
+     - 1.126
+     - 0.990
+     - 0.136
+     - 18.81
+     - 1.06
+     - 0.01
+   * - slow_cold
+     - 25
+     - 0.995
+     - 0.818
+     - 0.177
+     - 17.65
+     - 1.23
+     - 0.06
+   * - slow_hot
+     - 25
+     - 1.580
+     - 1.350
+     - 0.230
+     - 17.23
+     - 1.25
+     - 0.72
+   * - fast_hot
+     - 8
+     - 1.207
+     - 1.109
+     - 0.098
+     - 18.61
+     - 0.80
+     - 0.98
+   * - fast_cold
+     - 8
+     - 0.798
+     - 0.723
+     - 0.075
+     - 18.70
+     - 0.90
+     - 1.43
+
+The model reads the noise figure 0.07 to 0.23 dB low and S21 0.8 to 1.3 dB
+high. The low noise figure is mostly the parasitic base resistance rbp of the
+kit's VBIC, whose noise ngspice makes comparable to rbx's, while the model's
+rbp behind the parasitic capacitances makes almost none. The high gain goes
+with an input match about 12 ohm higher in real part than the transistors',
+which suggests that the model's base-emitter capacitance is short of the
+transistors' at 2.45 GHz. The fitted fixed part of the DAC reads 48.1 to 48.2
+units at every corner, and the model's PTAT current is within 1.43% of the
+transistors at every code checked.
 
 The planted fault ``dac_fixed_part`` (the DAC's fixed part drawn with 24 units
 instead of 48) moves the model's bias figure: on the schematic at tt
@@ -160,7 +229,43 @@ Records too long for CI come from the model (``make sweeps``, records in
 Control logic
 -------------
 
-.. include:: logic.rst
+The register (``rtl/ganmatch_ctrl.sv``) is checked by two Icarus benches that
+the ``logic`` command runs, and it is taken through the kit's OpenROAD flow by
+the ``flow`` command. Figures from the release run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Check
+     - Result
+     - Row
+   * - Self-checking testbench: 36021 checks of serial loads (200 random
+       frames with a fixed seed and edge words), LOAD timing, SDO readback,
+       reset, the four mode codes and break-before-make at every cycle
+     - 0 failures
+     - ``logic_bench``, at most 0
+   * - Reset test, every input unknown until reset: 1984 looks at the 8
+       output bits
+     - 0 unknown
+     - ``logic_reset``, at most 0
+   * - Routed register, violations after detailed routing
+     - 0
+     - ``flow_route``, at most 0
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - 23.72 ns (slow)
+     - ``flow_setup``, at least 0
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - 0.132 ns (fast)
+     - ``flow_hold``, at least 0
+
+The flow uses CORNERS = slow fast with the kit's Liberty (1.08 V, 125 C and
+1.32 V, -40 C), and OpenSTA then judges the routed netlist with its parasitics
+one corner at a time. SCLK is constrained at 100 ns, SDI, LOAD and RSTN arrive
+75 ns after its rising edge, and the outputs drive a level shifter or a pad.
+The routed register has 74 cells. The planted fault ``dead_time`` (the new
+switch closing on the edge that opens the old one) gives 272 failures in the
+testbench.
 
 Curves
 ------
@@ -209,4 +314,19 @@ Layout
 Known limits
 ------------
 
-.. include:: limits.rst
+- The locked stability row sits at 1.0001 at 0.1 GHz at every corner, where
+  the output is a nearly lossless coil. Over the band with gain mu is at
+  least 1.011.
+- The stretch IIP3 reads -12.41 dBm at tt, 0.4 dB short of -12 dBm. The model
+  gives -13.2 dBm.
+- The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
+  below the npn13G2 model's 0.65 V. A schematic case at four times the
+  density moved the trimmed current at fast_hot from 1.09% to 0.43%.
+- With VDDA off, ATEST must not be forced (4.6 to 5.9 mA flow into the pin).
+- A reset closes the dump switch at once, without the dead time of a mode
+  change.
+- The model's noise figure is 0.07 to 0.23 dB below the transistors', and its
+  S21 0.8 to 1.3 dB above.
+- The noise figure is a ``.noise`` estimate, and the extraction holds no wire
+  resistance. The resistances that set the replica's and Qref's ratios are
+  matched by construction and computed from the drawn widths.

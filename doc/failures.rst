@@ -168,3 +168,14 @@ Model bench slow at slow_hot
   tt. Cause: a 32-point code sweep in normal mode at 85 C needed dynamic gmin
   stepping at most points. Fix: the transistors' current against code is taken
   at five codes (0, 8, 16, 24 and 31), 74 s at slow_hot.
+
+CI over its 30 minutes
+  Symptom: with the model, logic and flow benches added, the whole sign-off
+  took 2367 s on 8 cores (spec 1687 s, faults 679 s). Cause: the trim search
+  stepped all 32 codes in one DC sweep, about 1 s a point on the whole circuit
+  and 2 s with mismatch at the slow corners, in every trim, lna_sp, iip3 and
+  whole run and in both trim faults. Fix: the tester's search is a successive
+  approximation of five operating points and two more for the nearer code,
+  which picks the same code as the sweep (tests/test_trim.py) and cut a trim
+  run from 30 to 17 s at tt and from about 45 to 18 s at slow_hot. The model
+  bench keeps the sweep, because it fits the DAC's current at every code.

@@ -41,8 +41,9 @@ class CurveError(RuntimeError):
 
 # READING
 
-def read_sweep(path, columns):
-    """Rows of a make sweeps record: a '#' line, the header, then numbers."""
+def read_sweep(path, columns, optional=()):
+    """Rows of a make sweeps record: a '#' line, the header, then numbers. An empty
+    field in an optional column (a code the transistors were not run at) reads nan."""
     path = Path(path)
     if not path.is_file():
         raise CurveError(f"{path} is missing (make sweeps writes it)")
@@ -59,10 +60,12 @@ def read_sweep(path, columns):
         if len(fields) != len(columns):
             raise CurveError(f"{path}:{number}: expected {len(columns)} fields, got {len(fields)}")
         try:
-            row = tuple(float(field) for field in fields)
+            row = tuple(math.nan if not field.strip() and name in optional else float(field)
+                        for name, field in zip(columns, fields))
         except ValueError:
             raise CurveError(f"{path}:{number}: not a number row: {line[:80]}") from None
-        if not all(math.isfinite(value) for value in row):
+        blank = [name in optional and not field.strip() for name, field in zip(columns, fields)]
+        if not all(empty or math.isfinite(value) for empty, value in zip(blank, row)):
             raise CurveError(f"{path}:{number}: non-finite value: {line[:80]}")
         rows.append(row)
     if not rows:
@@ -182,7 +185,8 @@ def read_sweeps(folder):
     folder = Path(folder)
     return {
         "rf": {corner: read_sweep(folder / f"rf_{corner}.csv", RF_COLUMNS) for corner in CORNERS},
-        "code": {corner: read_sweep(folder / f"ic_code_{corner}.csv", CODE_COLUMNS) for corner in CORNERS},
+        "code": {corner: read_sweep(folder / f"ic_code_{corner}.csv", CODE_COLUMNS, optional=("ic_transistors_ma",))
+                 for corner in CORNERS},
         "temperature": read_sweep(folder / "ic_temp.csv", TEMPERATURE_COLUMNS),
         "power": read_sweep(folder / "power.csv", POWER_COLUMNS),
     }

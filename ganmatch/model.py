@@ -130,7 +130,7 @@ def transistor_control(corner, target):
     casc = testbench.core_net(netlist, "xlna", "casc")
     sum_lines = ["let ic_code = 0"] + [f"let ic_code = ic_code + @{device}[ic]" for device in q1]
     lines = ["save all " + " ".join(f"@{device}[ic]" for device in q1)]
-    lines += trim.search_lines(target, corner["vddd"])
+    lines += trim.sweep_lines(target, corner["vddd"])
     lines += sum_lines + ["wrdata ic_reference.txt ic_code"]
     lines += trim.corner_lines("$best_code", corner)
     lines += ["op"] + testbench.q1_current_lines(netlist)

@@ -3,22 +3,55 @@
 from ganmatch import design
 
 
-def search_lines(target_27c, vddd):
-    """Control lines that step every code, read 50 times the test-pin current, and
-    leave the code nearest the 27 C target in the vector best.
-
-    The tester sees only the pin, so the replica's own error stays in the trim.
-    """
-    last = 2 ** design.CODE_BITS - 1
+def test_mode_lines(vddd):
     return [
         f"alter @vpath[dc] = {vddd:g}",
         f"alter @vdump[dc] = {vddd:g}",
         f"alter @vforce[dc] = {design.ATEST_TRIM_V}",
         "alter @vvdda[dc] = 1.8",
         f"option temp = {design.REFERENCE_C}",
+    ]
+
+
+def pin_lines(vector):
+    return [f"let {vector} = -{design.REPLICA_RATIO}*i(vforce)"]
+
+
+def search_lines(target_27c, vddd):
+    """Control lines of a successive-approximation trim: five halvings find the
+    highest code whose 50 times the pin current stays at or below the 27 C target,
+    and the nearer of it and the next code is left in the vector best and the
+    variable best_code.
+
+    The tester sees only the pin, so the replica's own error stays in the trim.
+    Every operating point starts from the last one. Values pass between plots
+    as variables, because each op makes a plot of its own.
+    """
+    last = 2 ** design.CODE_BITS - 1
+    lines = test_mode_lines(vddd) + ["set code_low = 0", f"set code_high = {last}", f"repeat {design.CODE_BITS}"]
+    lines += ["let code_mid = floor(($code_low + $code_high + 1) / 2)", "set code_mid = $&code_mid",
+              "alter @vcode[dc] = $code_mid", "op"] + pin_lines("pin_current")
+    lines += [f"if pin_current <= {target_27c:.6e}", "set code_low = $code_mid", "else",
+              "let code_next = $code_mid - 1", "set code_high = $&code_next", "end", "end"]
+    lines += ["alter @vcode[dc] = $code_low", "op"] + pin_lines("pin_low")
+    lines += [f"let miss = abs(pin_low - {target_27c:.6e})", "set miss_low = $&miss", "print pin_low"]
+    lines += [f"let code_up = $code_low + 1 - ($code_low >= {last})", "set code_up = $&code_up",
+              "alter @vcode[dc] = $code_up", "op"] + pin_lines("pin_up")
+    lines += [f"let miss = abs(pin_up - {target_27c:.6e})", "print pin_up",
+              "let best = $code_low", "if miss < $miss_low", "let best = $code_up", "end",
+              "print best",
+              # kept as a variable, because the vector belongs to the last op's plot
+              "set best_code = $&best"]
+    return lines
+
+
+def sweep_lines(target_27c, vddd):
+    """Control lines that step every code in one sweep, for a bench that needs the
+    current at every code; the nearest code is left as search_lines leaves it."""
+    last = 2 ** design.CODE_BITS - 1
+    return test_mode_lines(vddd) + [
         f"dc vcode 0 {last} 1",
-        f"let pin_current = -{design.REPLICA_RATIO}*i(vforce)",
-        "print pin_current",
+        *pin_lines("pin_current"),
         f"let miss = abs(pin_current - {target_27c:.6e})",
         "let nearest = vecmin(miss)",
         "let best = -1",
@@ -30,7 +63,6 @@ def search_lines(target_27c, vddd):
         "  let k = k + 1",
         "end",
         "print best",
-        # kept as a variable, because the vector belongs to the sweep's plot
         "set best_code = $&best",
     ]
 

@@ -241,3 +241,18 @@ def test_too_few_testpin_samples_fail(tmp_path, capsys):
     run = make_run(tmp_path / "run", samples=19)
     assert curves.main([str(run), str(SWEEPS), str(tmp_path / "out")]) == 1
     assert "tt_sample_20" in capsys.readouterr().err
+
+
+def test_read_sweep_takes_a_blank_optional_field_as_nan(tmp_path):
+    path = tmp_path / "ic_code_tt.csv"
+    path.write_text("# made here\ncode,ic_model_ma,ic_transistors_ma\n0,3.5,3.49\n1,3.6,\n")
+    rows = curves.read_sweep(path, curves.CODE_COLUMNS, optional=("ic_transistors_ma",))
+    assert rows[0] == (0.0, 3.5, 3.49)
+    assert math.isnan(rows[1][2])
+
+
+def test_read_sweep_refuses_a_blank_required_field(tmp_path):
+    path = tmp_path / "ic_code_tt.csv"
+    path.write_text("# made here\ncode,ic_model_ma,ic_transistors_ma\n0,,3.49\n")
+    with pytest.raises(curves.CurveError):
+        curves.read_sweep(path, curves.CODE_COLUMNS, optional=("ic_transistors_ma",))

@@ -1,0 +1,44 @@
+import subprocess
+
+import pytest
+
+from ganmatch import spice, trim
+
+UNIT = 2e-6  # pin current times 50 for each DAC unit in the stand-in
+
+
+def search(tmp_path, target, lines=trim.search_lines):
+    """The search on a stand-in whose pin current is (48 + code) units."""
+    deck = "\n".join([
+        "* trim search stand-in",
+        "vcode code 0 dc 16",
+        "rcode code 0 1k",
+        "vpath path 0 0",
+        "vdump dump 0 0",
+        "vvdda vdda 0 1.8",
+        "vforce force 0 dc 1.5",
+        f"bpin force 0 i = (48 + v(code)) * {UNIT / 50:g}",
+        ".control",
+        *lines(target, 1.2),
+        ".endc",
+        ".end",
+        "",
+    ])
+    (tmp_path / "search.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    return int(spice.value(result.stdout + result.stderr, "best"))
+
+
+@pytest.mark.parametrize("units, code", [(64.4, 16), (64.6, 17), (70.0, 22), (48.2, 0), (78.9, 31)])
+def test_search_finds_the_nearest_code(tmp_path, units, code):
+    assert search(tmp_path, units * UNIT) == code
+
+
+@pytest.mark.parametrize("units, code", [(10.0, 0), (200.0, 31)])
+def test_search_stops_at_the_ends(tmp_path, units, code):
+    assert search(tmp_path, units * UNIT) == code
+
+
+@pytest.mark.parametrize("units", [55.3, 63.7, 72.3])
+def test_search_agrees_with_the_sweep(tmp_path, units):
+    assert search(tmp_path, units * UNIT) == search(tmp_path, units * UNIT, trim.sweep_lines)

@@ -23,22 +23,27 @@ transistor sends its current to the analog test pin.
 
 ## Results
 
+The datasheet is `doc/datasheet.rst`: the design, ports and register, the
+electrical table at the five corners on the schematic and the extracted core,
+the model against the transistors, the logic and flow figures, the main curves
+and the layout.
+
 The core (Q1 with the replica and Qref, Q2, Q4, the trim DAC and the bias mirror)
 is drawn in Magic (`layout/core.tcl`, 306 by 197 um, `doc/core_layout.png`) and
 passes the kit's DRC and LVS (`signoff run signoff/core.toml`). The large MIMs
-(Cbyp) and the coils stay outside it. The extracted column comes from the CI run
-of `signoff run signoff/ganmatch.toml` on a clean clone, in which every bench
-simulates the extracted core (capacitance only) with the other blocks as
-schematic. The schematic column comes from `signoff sim signoff/ganmatch.toml
-lna_sp --corner CORNER --schematic` runs before Lg was retuned for the
-extraction, and the DC rows equal the extracted ones, because the extraction adds
-only capacitance. The noise figure is a `.noise` estimate referred to 290 K.
+(Cbyp) and the coils stay outside it. The extracted column comes from the
+release run of `signoff run signoff/ganmatch.toml --release`, in which every
+bench simulates the extracted core (capacitance only) with the other blocks as
+schematic. The schematic column comes from `make schematic_rf` (lna_sp with
+`--schematic` at each corner), and the DC rows equal the extracted ones,
+because the extraction adds only capacitance. The noise figure is a `.noise`
+estimate referred to 290 K.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst corner | Margin |
 |---|---|---|---|---|---|
-| Noise figure at 2.45 GHz | at most 3.3 dB | 1.59 dB | 1.13 dB | 1.58 dB (slow_hot) | 52% |
-| S21, 2.4 to 2.5 GHz | at least 13 dB | 17.66 dB | 18.81 dB | 17.23 dB (slow_hot) | 33% |
-| S11, 2.4 to 2.5 GHz | at most -8 dB (stretch -10 dB) | -12.69 dB | -13.54 dB | -11.50 dB (slow_hot) | 44% |
+| Noise figure at 2.45 GHz | at most 3.3 dB | 1.53 dB (slow_hot) | 1.13 dB | 1.58 dB (slow_hot) | 52% |
+| S21, 2.4 to 2.5 GHz | at least 13 dB | 17.80 dB (slow_hot) | 18.81 dB | 17.23 dB (slow_hot) | 33% |
+| S11, 2.4 to 2.5 GHz | at most -8 dB (stretch -10 dB) | -11.10 dB (fast_cold) | -13.54 dB | -11.50 dB (slow_hot) | 44% |
 | Stability mu, 0.1 to 10 GHz | at least 1 | 1.0001 | 1.0001 | 1.0001 (every corner) | none, see below |
 | Collector current after trim | within 5% | | 0.13% | 1.50% (fast_cold) | 70% |
 | The same with 20 mismatch samples at tt, slow_cold, slow_hot | within 5% | | | 2.19% (slow_hot), sigma 0.56 to 0.89% | 56% |
@@ -48,19 +53,21 @@ only capacitance. The noise figure is a `.noise` estimate referred to 290 K.
 | Supply current, test mode off | at most 10 mA | | 5.53 mA | | 45% |
 | Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | | 18.86 dB | 17.56 dB (slow_hot) | 35% |
 | IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | | -12.41 dBm, missed | | |
+| Verilog-A model against the transistors, NF | within 0.4 dB | | 0.14 dB | 0.23 dB (slow_hot) | 42% |
+| Logic testbench, failed checks of 36021 | 0 | | 0 | | |
+| Reset test, unknown outputs | 0 | | 0 | | |
+| Routed register, DRC violations | 0 | | 0 | | |
+| Routed register, setup and hold slack, slow and fast, 5% derate | at least 0 | | | 23.72 ns setup, 0.132 ns hold | |
 | Peaking of the bias loop (core alone) | at most 3 dB | | 0 dB | 0 dB (slow_hot, fast_cold) | |
 
-![S-parameters at tt](doc/lna_sp_tt.png)
-
-The plot is made by `doc/plot.py` from an lna_sp run at tt on the schematic of the
-first cut, before the core was drawn. The trimmed codes are 16 at tt, 25 at the
-slow corners and 8 at the fast corners. Beside the mu row, lna_sp prints mu over
-the points where abs(S21) exceeds 1 (1.011 to 1.015 over 1.1 to 5.2 GHz) and the
-greatest input reflection with the shunt coil lossless (0.916 to 0.928). The
-crossings of the specification's ranges are in `doc/crossings.rst` (`make
-crossings`, outside CI), where every figure is met. Rows not met and parts not
-yet built are listed in `signoff/pending`. After `make test` the table of every
-row is in `build/signoff/ganmatch/spec/table.md`.
+The trimmed codes are 16 at tt, 25 at the slow corners and 8 at the fast
+corners. Beside the mu row, lna_sp prints mu over the points where abs(S21)
+exceeds 1 (1.011 to 1.015 over 1.1 to 5.2 GHz) and the greatest input
+reflection with the shunt coil lossless (0.916 to 0.928). The crossings of the
+specification's ranges are in `doc/crossings.rst` (`make crossings`, outside
+CI), where every figure is met. Rows not met and parts not yet built would be
+listed in `signoff/pending`, which is empty. After `make test` the table of
+every row is in `build/signoff/ganmatch/spec/table.md`.
 
 ## Known limits
 
@@ -77,10 +84,10 @@ row is in `build/signoff/ganmatch/spec/table.md`.
 - With VDDA off, a tester that holds ATEST at 1.5 V drives 4.6 to 5.9 mA into
   the pin through the path gate and the PMOS junctions to VDDA (supply-order
   bench, `doc/crossings.rst`). ATEST must be forced only once VDDA is up.
-- CI took 1896 s on 8 cores (spec 1337 s, faults 535 s), just over the 30
-  minutes aimed at, mostly in the testmode bench with its 2 ns step cap.
-- The Verilog-A model, the logic bench, the reset test and the OpenROAD flow
-  of the register are not built yet.
+- A reset closes the dump switch at once, without the dead time of a mode
+  change, so a tester resets only with the register in a dump mode.
+- The Verilog-A model reads the noise figure 0.07 to 0.23 dB below the
+  transistors and S21 0.8 to 1.3 dB above them.
 
 ## Ports
 
@@ -106,8 +113,9 @@ gives four more SCLK cycles after LOAD.
 | 4:0 | trim | 10000 | DAC code, Idac = Iu (48 + code) |
 | 6:5 | mode | 00 | 01 replica to ATEST; 00, 10 and 11 replica to VDDA |
 
-The tester trims at 27 C and 1.80 V: in mode 01 with ATEST at 1.5 V it steps the
-code and keeps the one that puts 50 times the pin current nearest the target.
+The tester trims at 27 C and 1.80 V: in mode 01 with ATEST at 1.5 V it finds by
+successive approximation the highest code that keeps 50 times the pin current at
+or below the target, and keeps that code or the next, whichever is nearer.
 `make size BETA=100 RS=50 F=2.45e9` prints that target (5.04 mA with Ls of
 0.3 nH, 100 emitters, 2 replica units), and it scales with absolute temperature.
 
