@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had no
 part in it and worked from the specification and the plan alone. A second set
 of cases was raised later from the plan, again without simulation. Each
-finding below was fixed in the plan or the design, or waits for a part that is
-not built yet, and each names the test or run that covers it. Figures are from the schematic (``signoff sim``, one bench
+finding below was fixed in the plan or the design, and each names the test or
+run that covers it. Figures are from the schematic (``signoff sim``, one bench
 at one corner) unless a line says otherwise.
 
 Findings of the first review

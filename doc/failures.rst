@@ -179,3 +179,10 @@ CI over its 30 minutes
   which picks the same code as the sweep (tests/test_trim.py) and cut a trim
   run from 30 to 17 s at tt and from about 45 to 18 s at slow_hot. The model
   bench keeps the sweep, because it fits the DAC's current at every code.
+  The release run that followed took 1810 s (spec 1146 s, faults 662 s). Its
+  faults ran side by side with two workers each, so the start-up fault's 20
+  runs, five of them 1 ms ramps of 160 to 200 s with a 40 ns step cap, took
+  most of the 662 s. The ramped start-up run now steps at up to a hundredth of
+  the ramp and holds 40 ns only from 1 us before t0 by breakpoints, which
+  gives the same settling figures at tt, slow_hot and fast_cold and four ramps
+  in 31 to 37 s.

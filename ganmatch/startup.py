@@ -23,6 +23,20 @@ ON_RANGE = (0.6, 1.5)
 # pair base held at a conducting VBE, then released
 ON_NB = 0.7
 ON_TIME = 10e-6
+# The ramp runs at up to a hundredth of its length or 1 us a step, and from 1 us
+# before t0 a breakpoint every 40 ns holds the step where the settling is measured.
+FINE_STEP = 40e-9
+COARSE_STEP = 1e-6
+LEAD = 1e-6
+
+
+def marks(t0, stop, step):
+    """Breakpoints every step from LEAD before t0 to stop, as a PWL source's times."""
+    if not 0 < step <= stop - t0:
+        raise ValueError(f"a step of {step!r} s does not fit between {t0!r} and {stop!r} s")
+    start = max(0.0, t0 - LEAD)
+    count = int((stop - start) / step) + 1
+    return [start + index * step for index in range(count)]
 
 
 def origin(ramp, vdd):
@@ -41,7 +55,8 @@ def main():
     vdd = corner["vdd"]
     t0 = origin(ramp, vdd)
     stop = t0 + AFTER
-    step = min(ramp / 100, 40e-9)
+    step = min(ramp / 100, FINE_STEP)
+    coarse = max(step, min(ramp / 100, COARSE_STEP))
     design_current = design.ptat_target(design.target_current_27c(), corner["temp"]) / QREF_RATIO
 
     def body(supply):
@@ -81,8 +96,13 @@ xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n g
 
     # reltol 1e-4 and more iterations a step: with the defaults a core HBT stopped the
     # 10 us ramp on a too-small step at slow_hot
-    ramped = testbench.bare_deck(corner, "startup", [body(f"pwl(0 0 {ramp:.9g} {vdd})")],
-                                 [save, f"tran {step / 10:.4g} {stop:.9g} 0 {step:.4g}", iref, "wrdata startup.txt iref"],
+    sources = [body(f"pwl(0 0 {ramp:.9g} {vdd})")]
+    if coarse > step:
+        # the marker alternates, so each of its corners is a breakpoint; it drives nothing
+        marker = " ".join(f"{at:.9g} {index % 2}" for index, at in enumerate(marks(t0, stop, step)))
+        sources += [f"vmark mark 0 pwl({marker})", "rmark mark 0 1k"]
+    ramped = testbench.bare_deck(corner, "startup", sources,
+                                 [save, f"tran {step / 10:.4g} {stop:.9g} 0 {coarse:.4g}", iref, "wrdata startup.txt iref"],
                                  options="method=gear reltol=1e-4 itl4=100")
     spice.run(ramped, corner["dir"], "startup", minutes=30)
     rows = spice.table(Path(corner["dir"]) / "startup.txt", 1)

@@ -1,6 +1,3 @@
-"""The logic bench: its reading of the testbenches' counts, and the testbenches on the
-register and on the planted dead_time fault."""
-
 import os
 import shutil
 import subprocess

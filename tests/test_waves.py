@@ -128,3 +128,21 @@ def test_line_sensitivity_known_answer():
     assert line.sensitivity_pct_per_v(100.5e-6, 99.5e-6) == pytest.approx(-1 / 0.18, rel=1e-9)
     with pytest.raises(ValueError):
         line.sensitivity_pct_per_v(0.0, 0.0)
+
+
+def test_marks_cover_the_window_at_the_fine_step():
+    times = startup.marks(0.95e-3, 0.95e-3 + 5e-6, 40e-9)
+    assert times[0] == pytest.approx(0.95e-3 - 1e-6)
+    assert times[-1] == pytest.approx(0.95e-3 + 5e-6)
+    assert times[1] - times[0] == pytest.approx(40e-9)
+    assert len(times) == 151
+
+
+def test_marks_start_no_earlier_than_zero():
+    assert startup.marks(0.5e-6, 5.5e-6, 10e-9)[0] == 0.0
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-9, 1e-3])
+def test_marks_refuse_a_step_that_does_not_fit(step):
+    with pytest.raises(ValueError):
+        startup.marks(1e-3, 1e-3 + 5e-6, step)
