@@ -26,7 +26,7 @@ ON_TIME = 10e-6
 # The ramp runs at up to a hundredth of its length or 1 us a step, and from 1 us
 # before t0 a breakpoint every 40 ns holds the step where the settling is measured.
 FINE_STEP = 40e-9
-COARSE_STEP = 1e-6
+COARSE_STEP = 200e-9
 LEAD = 1e-6
 
 
