@@ -182,7 +182,9 @@ CI over its 30 minutes
   The release run that followed took 1810 s (spec 1146 s, faults 662 s). Its
   faults ran side by side with two workers each, so the start-up fault's 20
   runs, five of them 1 ms ramps of 160 to 200 s with a 40 ns step cap, took
-  most of the 662 s. The ramped start-up run now steps at up to a hundredth of
-  the ramp and holds 40 ns only from 1 us before t0 by breakpoints, which
-  gives the same settling figures at tt, slow_hot and fast_cold and four ramps
-  in 31 to 37 s.
+  most of the 662 s. The ramped start-up run now steps at up to 200 ns and
+  holds 40 ns only from 1 us before t0 by breakpoints. It gives the same
+  settling figures at all five corners. A 10 us step (a hundredth of the
+  ramp) and a 1 us step stopped the 1 ms ramp at fast_hot under the start-up
+  fault with "timestep too small" in the reference pair, which sits near zero
+  current there.
