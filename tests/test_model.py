@@ -1,8 +1,9 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from ganmatch import model
+from ganmatch import design, model
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -155,3 +156,12 @@ def test_parameters_refuse_a_transistor_that_is_off():
     values["q2_ic"] = 0.0
     with pytest.raises(model.ModelError):
         model.parameters(values, card, passives, plain, wires, 27.0, 1.8, 5e-5, 48.0)
+
+
+def test_unit_counts_follow_the_circuit():
+    lna = (ROOT / "circuits/lna.sp").read_text()
+    mirror = (ROOT / "circuits/bias_mirror.sp").read_text()
+    top = (ROOT / "circuits/ganmatch.sp").read_text()
+    assert len(re.findall(r"^xq2_\d+\s", lna, re.MULTILINE)) == model.Q2_UNITS
+    assert design.Q1_UNITS / len(re.findall(r"^xqref\d+\s", mirror, re.MULTILINE | re.IGNORECASE)) == model.MIRROR_RATIO
+    assert len(re.findall(r"^xcbyp_\d+\s", top, re.MULTILINE)) == model.CAPACITORS["cbyp"][1]
