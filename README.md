@@ -69,6 +69,11 @@ CI), where every figure is met. Rows not met and parts not yet built would be
 listed in `signoff/pending`, which is empty. After `make test` the table of
 every row is in `build/signoff/ganmatch/spec/table.md`.
 
+CI (`.ci/run` on a clean clone, empty HOME, 8 cores) took 1286 s: pytest 8 s,
+`signoff/core.toml` 32 s, `signoff/ganmatch.toml` 1241 s (spec 953 s, faults
+287 s), both SIGNOFF PASS. The release run (`signoff run
+signoff/ganmatch.toml --release`, outside CI) gave SIGNOFF PASS in 1282 s.
+
 ## Known limits
 
 - The locked mu row sits at 1.0001 at 0.1 GHz at every corner, where the output
