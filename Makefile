@@ -67,14 +67,18 @@ line: build
 startup: build
 	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) startup --corner $(corner) &&) true
 
+# One bench at every corner, five at a time, each in its own folder with its log.
+# A failed corner is said and the others go on, so their records are kept.
+every_corner = printf '%s\n' $(corners_all) | xargs -P 5 -I{} sh -c \
+  'signoff sim $(CONFIG) $(1) --corner {} --samples 0 $(2) --out $(3)/{} >$(3)/{}.log 2>&1 || echo "$(1) failed at {}"'
+
 # MODEL SWEEPS
 # Not run in CI: the model bench at each corner, then the model over frequency, power,
 # code and temperature. The records in doc/sweeps are kept, failed sweeps too.
 .PHONY: sweeps
 sweeps: build
 	rm -rf build/sweeps && mkdir -p build/sweeps
-	printf '%s\n' $(corners_all) | xargs -P 5 -I{} sh -c \
-	  'signoff sim $(CONFIG) model --corner {} --samples 0 --out build/sweeps/{} >build/sweeps/{}.log 2>&1 || echo "model bench failed at {}"'
+	$(call every_corner,model,,build/sweeps)
 	$(PYTHON) -m ganmatch.sweeps build/sweeps doc/sweeps
 
 # DATASHEET
@@ -84,8 +88,7 @@ sweeps: build
 .PHONY: schematic_rf datasheet
 schematic_rf: build
 	rm -rf build/schematic && mkdir -p build/schematic
-	printf '%s\n' $(corners_all) | xargs -P 5 -I{} sh -c \
-	  'signoff sim $(CONFIG) lna_sp --corner {} --samples 0 --schematic --out build/schematic/{} >build/schematic/{}.log 2>&1 || echo "lna_sp failed on the schematic at {}"'
+	$(call every_corner,lna_sp,--schematic,build/schematic)
 
 datasheet:
 	$(if $(RUN_NAME),,$(error RUN_NAME is missing: make datasheet RUN_NAME="release run of signoff run signoff/ganmatch.toml"))

@@ -25,7 +25,8 @@ Design
                                             │       50·Rfeed ──► Q3 replica + Q4 cascode (Vcas_t)
                                             └──► test_mux: Q4 collector ─► ATEST, or ─► VDDA
 
-- Q1 is 100 npn13G2 units of Nx = 1 at about 50 uA each, so rb is about 1 ohm.
+- Q1 is 100 npn13G2 units of Nx = 1 at about 50 uA each, so rb is about 1 ohm
+  (0.95 ohm at tt in the model bench of the release run).
   Cex (97 fF) tops up its base-emitter capacitance, Lg (3.6 nH) and Ls
   (0.3 nH) set the input match, and a damped 15 nH shunt coil at RFIN keeps the
   stage stable below the band.
@@ -82,7 +83,8 @@ first, and updates on the rising SCLK that sees LOAD high. SDO is the bit shifte
 in seven cycles before. A mode change opens both test-mux gates for two SCLK
 cycles before the new one closes, so the tester gives four more SCLK cycles
 after LOAD. The routed register meets its timing at 10 MHz with the tester
-moving SDI and LOAD a quarter period after SCLK falls.
+moving SDI and LOAD a quarter period after SCLK falls (flow bench, release
+run).
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +216,9 @@ transistors at every code checked.
 The planted fault ``dac_fixed_part`` (the DAC's fixed part drawn with 24 units
 instead of 48) moves the model's bias figure: on the schematic at tt
 (``make case CASE=dac_fixed_part BENCH=model CORNER=tt``) the fitted fixed
-part reads 24.05 units and the trimmed current 4.34 mA at code 31, against
-48.17 units and 5.04 mA at code 16 without the fault.
+part reads 24.05 units and the trimmed current 4.34 mA at code 31. Without
+the fault the release run's model bench reads 48.17 units and 5.04 mA at code
+16 on the extracted core. The schematic run without the fault was not made.
 
 Records too long for CI come from the model (``make sweeps``, records in
 ``doc/sweeps``, failed sweeps listed there too):
@@ -281,15 +284,18 @@ Curves
 
 .. figure:: curves/ic_code.png
 
-   Collector current against code, model lines and transistor points.
+   Collector current against code: the model over every code and the
+   extracted transistors at five codes (make sweeps, from the model bench).
 
 .. figure:: curves/ic_temperature.png
 
-   Collector current of the model against temperature, with its PTAT target.
+   Collector current of the model against temperature at the tt code, with
+   its PTAT target (model, make sweeps).
 
 .. figure:: curves/compression.png
 
-   Gain and third-order products of the model against input power at tt.
+   Gain and third-order products against input power at tt (model, make
+   sweeps).
 
 .. figure:: curves/startup.png
 
@@ -317,16 +323,16 @@ Known limits
 - The locked stability row sits at 1.0001 at 0.1 GHz at every corner, where
   the output is a nearly lossless coil. Over the band with gain mu is at
   least 1.011.
-- The stretch IIP3 reads -12.41 dBm at tt, 0.4 dB short of -12 dBm. The model
-  gives -13.2 dBm.
+- The stretch IIP3 reads -12.41 dBm at tt (extracted, release run), 0.4 dB
+  short of -12 dBm. The model gives -13.2 dBm (make sweeps).
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V. A schematic case at four times the
   density moved the trimmed current at fast_hot from 1.09% to 0.43%.
 - With VDDA off, ATEST must not be forced (4.6 to 5.9 mA flow into the pin).
 - A reset closes the dump switch at once, without the dead time of a mode
   change.
-- The model's noise figure is 0.07 to 0.23 dB below the transistors', and its
-  S21 0.8 to 1.3 dB above.
+- The model's noise figure is 0.07 to 0.23 dB below the extracted
+  transistors', and its S21 0.8 to 1.3 dB above (model bench, release run).
 - The noise figure is a ``.noise`` estimate, and the extraction holds no wire
   resistance. The resistances that set the replica's and Qref's ratios are
   matched by construction and computed from the drawn widths.

@@ -9,6 +9,19 @@ SWEEP = "ac lin 991 0.1e9 10e9"
 LOSSLESS_OHM = 1e-3
 
 
+def two_port_lines(sweep):
+    """Forward and reverse sweeps with unit sources behind 50 ohm, for s_parameters."""
+    return [sweep, "wrdata forward.txt v(rfin) v(rfout)",
+            "alter @vsrc[acmag] = 0", "alter @vload[acmag] = 1", sweep, "wrdata reverse.txt v(rfin) v(rfout)",
+            "alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0"]
+
+
+def spot_noise_lines():
+    """Input-referred noise at the band centre, printed as density."""
+    return [f"noise v(rfout) vsrc lin 1 {design.FREQUENCY:g} {design.FREQUENCY:g}",
+            "let density = inoise_spectrum", "print density"]
+
+
 def control(corner, target):
     lines = trim.search_lines(target, corner["vddd"])
     lines += trim.corner_lines("$best_code", corner)
@@ -18,11 +31,7 @@ def control(corner, target):
               f"let vce_q1 = v({casc}) - v(xdut.e1)",
               f"let vce_q2 = v(xdut.c2) - v({casc})",
               "print vce_q1 vce_q2"]
-    lines += [SWEEP, "wrdata forward.txt v(rfin) v(rfout)"]
-    lines += ["alter @vsrc[acmag] = 0", "alter @vload[acmag] = 1", SWEEP, "wrdata reverse.txt v(rfin) v(rfout)"]
-    lines += ["alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0",
-              f"noise v(rfout) vsrc lin 1 {design.FREQUENCY:g} {design.FREQUENCY:g}",
-              "let density = inoise_spectrum", "print density"]
+    lines += two_port_lines(SWEEP) + spot_noise_lines()
     # The coil model's loss is its 2.45 GHz value. Below 1 GHz a real coil has less,
     # so the input reflection is taken again with the shunt coil lossless, a bound.
     lines += [f"alter @r.xdut.xlsh.r1[resistance] = {LOSSLESS_OHM:g}", SWEEP, "wrdata lossless.txt v(rfin)"]

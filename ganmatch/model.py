@@ -93,12 +93,11 @@ def circuit_passives(text):
 def extracted_wires(netlist):
     """Wire capacitance of an extracted core, summed onto the model's nodes:
     between two of them, or from one of them to any other net."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+core\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
+    core = testbench.core_subcircuit(netlist)
+    if core is None:
         raise ModelError(f"{netlist} has no core subcircuit")
     wires = {name: 0.0 for name in WIRE_PARAMETERS.values()}
-    for line in match.group(0).splitlines():
+    for line in core.splitlines():
         words = line.split()
         if len(words) < 4 or not words[0].lower().startswith("c"):
             continue
@@ -139,11 +138,7 @@ def transistor_control(corner, target):
               "let v_vcas = v(xdut.vcas)", f"let v_casc = v({casc})", "let v_c2 = v(xdut.c2)",
               "print ic_q1 v_vb v_b1 v_ed v_vcas v_casc v_c2",
               "echo card_begin", f"showmod {q1[0]} : {' '.join(CARD_FIGURES)}", "echo card_end"]
-    lines += [BAND_SWEEP, "wrdata forward.txt v(rfin) v(rfout)",
-              "alter @vsrc[acmag] = 0", "alter @vload[acmag] = 1", BAND_SWEEP, "wrdata reverse.txt v(rfin) v(rfout)",
-              "alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0",
-              f"noise v(rfout) vsrc lin 1 {design.FREQUENCY:g} {design.FREQUENCY:g}",
-              "let density = inoise_spectrum", "print density"]
+    lines += lna_sp.two_port_lines(BAND_SWEEP) + lna_sp.spot_noise_lines()
     # code 0 is a second bias point, which separates Cbe's depletion part from tf gm
     for code in CORNER_CODES:
         lines += [f"alter @vcode[dc] = {code}", "op"] + testbench.q1_current_lines(netlist, f"ic_corner_{code}")
@@ -279,6 +274,18 @@ def parameters(values, card_values, passives, plain, wires, temp_c, vdd, slope, 
 
 # MODEL RUN
 
+def code_lines():
+    """Control lines that step the model's code and echo Q1's current at each."""
+    lines = []
+    for step in range(CODES):
+        lines += [f"altermod lna_model code = {step}", "op", "let ic_step = @nlna[ic]", f"echo ic_code_{step} = $&ic_step"]
+    return lines
+
+
+def code_currents(text):
+    return [spice.value(text, f"ic_code_{step}") for step in range(CODES)]
+
+
 def model_deck(corner, values, code):
     card_text = " ".join(f"{name}={value:.6g}" for name, value in values.items())
     body = [
@@ -289,14 +296,8 @@ def model_deck(corner, values, code):
         f"rload src_out rfout {design.SOURCE_OHM:g} noisy=0",
         "nlna rfin rfout 0 lna_model",
     ]
-    control = ["op", "let ic_model = @nlna[ic]", "print ic_model",
-               BAND_SWEEP, "wrdata forward.txt v(rfin) v(rfout)",
-               "alter @vsrc[acmag] = 0", "alter @vload[acmag] = 1", BAND_SWEEP, "wrdata reverse.txt v(rfin) v(rfout)",
-               "alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0",
-               f"noise v(rfout) vsrc lin 1 {design.FREQUENCY:g} {design.FREQUENCY:g}",
-               "let density = inoise_spectrum", "print density"]
-    for step in range(CODES):
-        control += [f"altermod lna_model code = {step}", "op", "let ic_step = @nlna[ic]", f"echo ic_code_{step} = $&ic_step"]
+    control = ["op", "let ic_model = @nlna[ic]", "print ic_model"]
+    control += lna_sp.two_port_lines(BAND_SWEEP) + lna_sp.spot_noise_lines() + code_lines()
     return testbench.bare_deck(corner, "ganmatch model", body, control)
 
 
@@ -328,7 +329,7 @@ def main():
     model_values = parameters(values, card_values, passives, plain, wires, corner["temp"], corner["vdd"], slope, fixed)
 
     model_text = spice.run(model_deck(corner, model_values, code), folder / "model", "model")
-    steps = [spice.value(model_text, f"ic_code_{step}") for step in range(CODES)]
+    steps = code_currents(model_text)
     corner_currents = [spice.value(transistor_text, f"ic_corner_{code}") for code in CORNER_CODES]
 
     nf_transistors = noise.noise_figure_db(spice.value(transistor_text, "density") ** 2, design.SOURCE_OHM, corner["temp"])

@@ -23,8 +23,9 @@ ON_RANGE = (0.6, 1.5)
 # pair base held at a conducting VBE, then released
 ON_NB = 0.7
 ON_TIME = 10e-6
-# The ramp runs at up to a hundredth of its length or 1 us a step, and from 1 us
+# The ramp runs at up to a hundredth of its length or 200 ns a step, and from 1 us
 # before t0 a breakpoint every 40 ns holds the step where the settling is measured.
+# Coarser steps stopped the 1 ms ramp under the start-up fault at fast_hot.
 FINE_STEP = 40e-9
 COARSE_STEP = 200e-9
 LEAD = 1e-6

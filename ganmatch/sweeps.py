@@ -47,6 +47,13 @@ def bench_folder(root, corner):
     return Path(root) / corner / "spec" / "model" / corner
 
 
+def header_temperature(path):
+    match = re.search(r"^\.temp\s+(\S+)\s*$", Path(path).read_text(), re.MULTILINE)
+    if not match:
+        raise SweepError(f"{path} sets no .temp")
+    return float(match.group(1))
+
+
 def bench_figures(folder):
     log = folder / "command.log"
     if not log.is_file():
@@ -88,19 +95,14 @@ def deck(values, temp_c, body, control):
 
 def rf_deck(values, temp_c):
     body = ["vsrc src_in 0 dc 0 ac 1", f"rsrc src_in rfin {design.SOURCE_OHM:g}"]
-    control = ["op", RF_SWEEP, "wrdata forward.txt v(rfin) v(rfout)",
-               "alter @vsrc[acmag] = 0", "alter @vload[acmag] = 1", RF_SWEEP, "wrdata reverse.txt v(rfin) v(rfout)",
-               "alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0",
-               # the integrated noise becomes the current plot, so step back to the spectra
-               "noise v(rfout) vsrc lin 101 2e9 3e9", "setplot previous", "wrdata noise.txt inoise_spectrum"]
+    control = ["op"] + lna_sp.two_port_lines(RF_SWEEP)
+    # the integrated noise becomes the current plot, so step back to the spectra
+    control += ["noise v(rfout) vsrc lin 101 2e9 3e9", "setplot previous", "wrdata noise.txt inoise_spectrum"]
     return deck(values, temp_c, body, control)
 
 
 def code_deck(values, temp_c):
-    control = ["op"]
-    for step in range(model.CODES):
-        control += [f"altermod lna_model code = {step}", "op", "let ic_step = @nlna[ic]", f"echo ic_code_{step} = $&ic_step"]
-    return deck(values, temp_c, ["vsrc rfin 0 dc 0"], control)
+    return deck(values, temp_c, ["vsrc rfin 0 dc 0"], ["op"] + model.code_lines())
 
 
 def temperature_deck(values):
@@ -171,7 +173,7 @@ def corner_sweeps(root, corner, out):
         raise SweepError(f"{deck_path} is missing: the model bench did not run at {corner}")
     values = model_card(deck_path.read_text())
     figures = bench_figures(folder)
-    temp_c = float(re.search(r"^\.temp\s+(\S+)", (folder / "header.spice").read_text(), re.MULTILINE).group(1))
+    temp_c = header_temperature(folder / "header.spice")
     work = Path(root) / corner / "sweeps"
 
     spice.run(rf_deck(values, temp_c), work, "rf")
@@ -185,7 +187,7 @@ def corner_sweeps(root, corner, out):
     write_csv(out / f"rf_{corner}.csv", ("freq_ghz", "nf_db", "s21_db", "s11_db"), rows)
 
     text = spice.run(code_deck(values, temp_c), work, "code")
-    model_currents = echoed(text, "ic_code", model.CODES)
+    model_currents = model.code_currents(text)
     transistors = bench_figures(folder)
     transistor_currents = {code: bench_transistor_current(transistors, code, folder) for code in model.CORNER_CODES}
     write_csv(out / f"ic_code_{corner}.csv", ("code", "ic_model_ma", "ic_transistors_ma"),

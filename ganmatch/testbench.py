@@ -50,16 +50,22 @@ def environment():
     return corner
 
 
+def core_subcircuit(netlist):
+    """The text of the core subcircuit in a netlist, or None where it has none."""
+    match = re.search(r"^\.subckt\s+core\b.*?^\.ends", Path(netlist).read_text(),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return match.group(0) if match else None
+
+
 def core_devices(netlist, nets):
     """The npn13G2 units on these collector, base and emitter nets of a flat extracted core,
     as ngspice names their inner device; empty where the core is no flat extraction."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+core\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
+    core = core_subcircuit(netlist)
+    if core is None:
         return []
     wanted = tuple(net.lower() for net in nets)
     devices = []
-    for line in match.group(0).splitlines():
+    for line in core.splitlines():
         words = line.lower().split()
         if len(words) >= 6 and words[0].startswith("x") and words[5] == "npn13g2" and tuple(words[1:4]) == wanted:
             devices.append(f"q.{CORE_PATH}.{words[0]}.qnpn13g2")
@@ -85,11 +91,10 @@ def q1_devices(netlist):
 def core_net(netlist, block, net):
     """An inner net of the core as ngspice names it: in the flat extraction the
     block's net is one name (xlna_casc), in the schematic a path (xlna.casc)."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+core\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
+    core = core_subcircuit(netlist)
+    if core is None:
         raise BenchError(f"{netlist} has no core subcircuit")
-    hierarchical = re.search(rf"^{block}\s", match.group(0), re.MULTILINE | re.IGNORECASE)
+    hierarchical = re.search(rf"^{block}\s", core, re.MULTILINE | re.IGNORECASE)
     return f"{CORE_PATH}.{block}.{net}" if hierarchical else f"{CORE_PATH}.{block}_{net}"
 
 

@@ -37,7 +37,8 @@ bench simulates the extracted core (capacitance only) with the other blocks as
 schematic. The schematic column comes from `make schematic_rf` (lna_sp with
 `--schematic` at each corner), and the DC rows equal the extracted ones,
 because the extraction adds only capacitance. The noise figure is a `.noise`
-estimate referred to 290 K.
+estimate referred to 290 K. The model, logic and flow rows come from the same
+release run; their sources are named in the row.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst corner | Margin |
 |---|---|---|---|---|---|
@@ -53,12 +54,12 @@ estimate referred to 290 K.
 | Supply current, test mode off | at most 10 mA | | 5.53 mA | | 45% |
 | Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | | 18.86 dB | 17.56 dB (slow_hot) | 35% |
 | IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | | -12.41 dBm, missed | | |
-| Verilog-A model against the transistors, NF | within 0.4 dB | | 0.14 dB | 0.23 dB (slow_hot) | 42% |
-| Logic testbench, failed checks of 36021 | 0 | | 0 | | |
-| Reset test, unknown outputs | 0 | | 0 | | |
-| Routed register, DRC violations | 0 | | 0 | | |
-| Routed register, setup and hold slack, slow and fast, 5% derate | at least 0 | | | 23.72 ns setup, 0.132 ns hold | |
-| Peaking of the bias loop (core alone) | at most 3 dB | | 0 dB | 0 dB (slow_hot, fast_cold) | |
+| Verilog-A model against the extracted transistors, NF (model bench) | within 0.4 dB | | 0.14 dB | 0.23 dB (slow_hot) | 42% |
+| Logic testbench, failed checks of 36021 (RTL, Icarus) | 0 | | 0 | | |
+| Reset test, unknown outputs (RTL, Icarus) | 0 | | 0 | | |
+| Routed register, DRC violations (OpenROAD flow) | 0 | | 0 | | |
+| Routed register, setup and hold slack, slow and fast, 5% derate (routed netlist, OpenSTA) | at least 0 | | | 23.72 ns setup, 0.132 ns hold | |
+| Peaking of the bias loop (core alone, `signoff/core.toml` in CI) | at most 3 dB | | 0 dB | 0 dB (slow_hot, fast_cold) | |
 
 The trimmed codes are 16 at tt, 25 at the slow corners and 8 at the fast
 corners. Beside the mu row, lna_sp prints mu over the points where abs(S21)
@@ -78,7 +79,8 @@ signoff/ganmatch.toml --release`, outside CI) gave SIGNOFF PASS in 1282 s.
 
 - The locked mu row sits at 1.0001 at 0.1 GHz at every corner, where the output
   is a nearly lossless coil. Over the band with gain mu is at least 1.011.
-- The stretch IIP3 reads -12.41 dBm at tt, 0.4 dB short of -12 dBm.
+- The stretch IIP3 reads -12.41 dBm at tt (extracted, release run), 0.4 dB
+  short of -12 dBm.
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V. Bringing it into range would take about ten
   times the reference's current. A schematic case with the pair at four times
