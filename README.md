@@ -70,10 +70,12 @@ CI), where every figure is met. Rows not met and parts not yet built would be
 listed in `signoff/pending`, which is empty. After `make test` the table of
 every row is in `build/signoff/ganmatch/spec/table.md`.
 
-CI (`.ci/run` on a clean clone, empty HOME, 8 cores) took 1286 s: pytest 8 s,
-`signoff/core.toml` 32 s, `signoff/ganmatch.toml` 1241 s (spec 953 s, faults
-287 s), both SIGNOFF PASS. The release run (`signoff run
-signoff/ganmatch.toml --release`, outside CI) gave SIGNOFF PASS in 1282 s.
+CI (`.ci/run` on a clean clone of 84f0930, empty HOME, 8 cores) took 1210 s:
+pytest 348 passed, `signoff/core.toml` 28 s, `signoff/ganmatch.toml` 1168 s
+(spec 866 s, faults 302 s), both SIGNOFF PASS. The release run (`signoff run
+signoff/ganmatch.toml --release`, outside CI, on d294f71) gave SIGNOFF PASS
+in 1282 s. The commits after it change no circuit and no measurement; the
+benches rerun since (lna_sp and model at tt, make sweeps) gave the same figures.
 
 ## Known limits
 
