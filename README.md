@@ -74,8 +74,9 @@ CI (`.ci/run` on a clean clone of 84f0930, empty HOME, 8 cores) took 1210 s:
 pytest 348 passed, `signoff/core.toml` 28 s, `signoff/ganmatch.toml` 1168 s
 (spec 866 s, faults 302 s), both SIGNOFF PASS. The release run (`signoff run
 signoff/ganmatch.toml --release`, outside CI, on d294f71) gave SIGNOFF PASS
-in 1282 s. The commits after it change no circuit and no measurement; the
-benches rerun since (lna_sp and model at tt, make sweeps) gave the same figures.
+in 1282 s. The commits after it change no circuit. They move shared bench lines
+into one place, and lna_sp and the model bench at tt and the sweeps script,
+rerun after that, gave the same figures; the CI run above covers the rest.
 
 ## Known limits
 
