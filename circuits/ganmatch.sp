@@ -1,5 +1,5 @@
 * ganmatch: 2.45 GHz LNA with trimmed PTAT bias and test mode
-.subckt ganmatch rfin rfout atest vdda vddd vss trim0 trim1 trim2 trim3 trim4 path_en dump_n
+.subckt ganmatch rfin rfout atest vdda vddd vss vssrf trim0 trim1 trim2 trim3 trim4 path_en dump_n
 
 * LOGIC BUFFERS AND LEVEL SHIFTERS
 xbuf0 trim0_d trim0 vddd vss sg13g2_buf_1
@@ -31,7 +31,7 @@ xcin rfin g1 cap_cmim w=75u l=75u ; 8.4 pF, under 8 ohm at 2.45 GHz
 * Below the Ls-Cbyp resonance Q1's input resistance is negative, so a damped
 * shunt coil holds mu above 1 from 0.2 to 1.65 GHz and grounds RFIN at DC.
 xlsh rfin shunt coil l=15n
-xrsh shunt vss vss rppd w=4u l=0.2u ; 30 ohm damping
+xrsh shunt vssrf vss rppd w=4u l=0.2u ; 30 ohm damping
 xlg g1 b1 coil l=3.6n ; resonates Q1's 0.8 pF with Ls and the shunt coil
 xls e1 ed coil l=0.3n ; Re(Zin) near 50 ohm, Cbyp takes back about 0.13 nH
 
@@ -39,13 +39,13 @@ xls e1 ed coil l=0.3n ; Re(Zin) near 50 ohm, Cbyp takes back about 0.13 nH
 * 7 plates of 8.4 pF beside Ls, outside the drawn core. Below the Ls-Cbyp resonance
 * (about 1.2 GHz) the emitter looks capacitive and Q1's input resistance turns
 * negative, hence the damped shunt coil on RFIN.
-xcbyp_1 ed_byp vss cap_cmim w=75u l=75u
-xcbyp_2 ed_byp vss cap_cmim w=75u l=75u
-xcbyp_3 ed_byp vss cap_cmim w=75u l=75u
-xcbyp_4 ed_byp vss cap_cmim w=75u l=75u
-xcbyp_5 ed_byp vss cap_cmim w=75u l=75u
-xcbyp_6 ed_byp vss cap_cmim w=75u l=75u
-xcbyp_7 ed_byp vss cap_cmim w=75u l=75u
+xcbyp_1 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_2 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_3 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_4 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_5 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_6 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_7 ed_byp vssrf cap_cmim w=75u l=75u
 
 * OUTPUT TANK
 * loaded Q of 3.2 at c2, centred on 2.49 GHz
@@ -53,6 +53,19 @@ xld vdda c2 coil l=1n
 xct c2 vdda cap_cmim w=47.4u l=47.4u ; 3.4 pF
 xrq vdda c2 vss rppd w=2u l=1.68u ; 252 ohm de-Q for MIM spread
 xcout c2 rfout cap_cmim w=29u l=29u ; 1.26 pF, with Ct sets the 50 ohm output match
+
+* ESD
+* The kit's 2 kV pair at each pad, about 30 fF a diode. The rail clamp between
+* VDDA and VSS is the chip's. RFIN's diode to ground returns on VSSRF, and the
+* anti-parallel pair takes a discharge from VSSRF on to VSS and the clamp.
+xesd_in_p vdda rfin vssrf diodevdd_2kv
+xesd_in_n vdda rfin vssrf diodevss_2kv
+xesd_out_p vdda rfout vss diodevdd_2kv
+xesd_out_n vdda rfout vss diodevss_2kv
+xesd_test_p vdda atest vss diodevdd_2kv
+xesd_test_n vdda atest vss diodevss_2kv
+xesd_gnd_up vdda vssrf vss diodevss_2kv
+xesd_gnd_down vdda vss vssrf diodevss_2kv
 
 * SUPPLY DECOUPLING
 * beside Ld, so the tank returns to VSS on chip rather than through the supply pin

@@ -78,7 +78,7 @@ vdump dump_n 0 0
 rsrc rfin 0 {design.SOURCE_OHM:g}
 rload rfout 0 {design.SOURCE_OHM:g}
 ratest atest 0 1e9
-xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
+xdut rfin rfout atest vdda vddd 0 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
 """
 
     probes = [f"@{device}[ic]" for device in qref_devices(corner["netlist"])]

@@ -103,7 +103,7 @@ def body(corner, order):
         f"vforce force 0 dc {design.ATEST_TRIM_V}",
         f"rforce force atest {design.ATEST_SERIES_OHM:g}",
         "",
-        "xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
+        "xdut rfin rfout atest vdda vddd 0 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
     ]
 
 

@@ -164,7 +164,7 @@ rsrc src_in rfin {design.SOURCE_OHM:g}
 vload src_out 0 dc 0 ac 0
 rload src_out rfout {design.SOURCE_OHM:g} noisy=0
 
-xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
+xdut rfin rfout atest vdda vddd 0 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
 
 .control
 {chr(10).join(control)}

@@ -77,7 +77,7 @@ def main():
         "* with no capacitance, and the step stalled at fast_cold",
         "cboard atest 0 5p",
         "",
-        "xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
+        "xdut rfin rfout atest vdda vddd 0 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
     ]
     probes = [f"@{device}[ic]" for device in devices]
     casc, rep, emitter3 = (testbench.core_net(corner["netlist"], "xlna", net) for net in ("casc", "rep", "re3_01"))

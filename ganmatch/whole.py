@@ -57,7 +57,7 @@ def main():
         f"vforce force 0 {design.ATEST_TRIM_V}",
         f"rforce force atest {design.ATEST_SERIES_OHM:g}",
         "",
-        "xdut rfin rfout atest vdda vddd 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
+        "xdut rfin rfout atest vdda vddd 0 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
     ]
     control = [
         "save v(rfout) i(vvdda) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(path_en) v(dump_n)",
