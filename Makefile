@@ -11,7 +11,6 @@ corners_fast_cold := fast_cold
 corners_all := tt slow_cold slow_hot fast_hot fast_cold
 CORNER_NAMES := tt slow fast slow_cold slow_hot fast_hot fast_cold all
 CORNERS = $(if $(CORNER),$(or $(corners_$(CORNER)),$(error CORNER=$(CORNER) is not one of $(CORNER_NAMES))),$(error CORNER is missing: give one of $(CORNER_NAMES)))
-required = $(if $($(1)),,$(error $(1) is missing: make size BETA=100 RS=50 F=2.45e9))
 
 .PHONY: all build size sim trim testmode whole startup line case test pytest signoff clean
 
@@ -46,26 +45,46 @@ layout_png: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
+# SIZING
+# Only values given on the command line count, so a BETA left in the environment
+# is no hidden default. The recipe reads them from its environment, where make puts
+# command-line variables, because a value with a quote in it would break the shell.
+SIZE_NAMES := BETA RS F LS
+SIZE_EXAMPLE := make size BETA=100 RS=50 F=2.45e9
+SIZE_TAKES := it takes BETA, RS, F and optionally LS
+command_line = $(foreach name,$(.VARIABLES),$(if $(filter command line,$(origin $(name))),$(name)))
+size_unknown = $(strip $(filter-out $(SIZE_NAMES) PYTHON,$(command_line)))
+size_missing = $(strip $(foreach name,BETA RS F,$(if $(and $(filter $(name),$(command_line)),$($(name))),,$(name))))
+size_refuse = @echo 'make size: $(1)' >&2; exit 2
+
 size:
-	$(call required,BETA)$(call required,RS)$(call required,F)$(PYTHON) -m ganmatch.size --beta "$(BETA)" --rs "$(RS)" --f "$(F)"
+	$(if $(size_unknown),$(call size_refuse,unknown variable $(size_unknown): $(SIZE_TAKES)))
+	$(if $(size_missing),$(call size_refuse,$(firstword $(size_missing)) is missing: $(SIZE_EXAMPLE)))
+	@$(PYTHON) -m ganmatch.size --beta="$$BETA" --rs="$$RS" --f="$$F" $(if $(filter LS,$(command_line)),--ls="$$LS")
+
+# ONE BENCH A CORNER
+# A corner can run for minutes with no output, so each is announced before it starts.
+each_corner = @set -e; count=$(words $(2)); index=0; for corner in $(2); do index=$$((index + 1)); \
+  echo "== corner $$index of $$count at $$(date +%H:%M:%S): signoff sim $(CONFIG) $(1) --corner $$corner"; \
+  signoff sim $(CONFIG) $(1) --corner $$corner; done
 
 sim: build
-	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) lna_sp --corner $(corner) &&) true
+	$(call each_corner,lna_sp,$(CORNERS))
 
 trim: build
-	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) trim --corner $(corner) &&) true
+	$(call each_corner,trim,$(CORNERS))
 
 testmode: build
-	signoff sim $(CONFIG) testmode --corner tt
+	$(call each_corner,testmode,tt)
 
 whole: build
-	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) whole --corner $(corner) &&) true
+	$(call each_corner,whole,$(CORNERS))
 
 line: build
-	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) line --corner $(corner) &&) true
+	$(call each_corner,line,$(CORNERS))
 
 startup: build
-	$(foreach corner,$(CORNERS),signoff sim $(CONFIG) startup --corner $(corner) &&) true
+	$(call each_corner,startup,$(CORNERS))
 
 # One bench at every corner, five at a time, each in its own folder with its log.
 # A failed corner is said and the others go on, so their records are kept.

@@ -28,24 +28,40 @@ xmux vdda vss c4 atest_pad pon pon_b don don_b test_mux
 
 * INPUT MATCH
 xcin rfin g1 cap_cmim w=75u l=75u ; 8.4 pF, under 8 ohm at 2.45 GHz
-* Below the Ls-Cbyp resonance Q1's input resistance is negative, so a damped
-* shunt coil holds mu above 1 from 0.2 to 1.65 GHz and grounds RFIN at DC.
-xlsh rfin shunt coil l=15n
-xrsh shunt vssrf vss rppd w=4u l=0.2u ; 30 ohm damping
-xlg g1 b1 coil l=3.6n ; resonates Q1's 0.8 pF with Ls and the shunt coil
-xls e1 ed coil l=0.3n ; Re(Zin) near 50 ohm, Cbyp takes back about 0.13 nH
+* The shunt coil grounds RFIN at DC for the ESD diodes. It needs no damping
+* resistor, because the damped bypass below leaves Q1 no negative input resistance.
+xlsh rfin vssrf coil l=15n
+xlg g1 b1 coil l=5.4n ; tunes out Q1's 0.8 pF and the reactance that Rbyp adds
+xls e1 ed coil l=0.35n ; with VSSRF's pads, Re(Zin) near 50 ohm on the mount
 
 * EMITTER BYPASS
-* 7 plates of 8.4 pF beside Ls, outside the drawn core. Below the Ls-Cbyp resonance
-* (about 1.2 GHz) the emitter looks capacitive and Q1's input resistance turns
-* negative, hence the damped shunt coil on RFIN.
-xcbyp_1 ed_byp vssrf cap_cmim w=75u l=75u
-xcbyp_2 ed_byp vssrf cap_cmim w=75u l=75u
-xcbyp_3 ed_byp vssrf cap_cmim w=75u l=75u
-xcbyp_4 ed_byp vssrf cap_cmim w=75u l=75u
-xcbyp_5 ed_byp vssrf cap_cmim w=75u l=75u
-xcbyp_6 ed_byp vssrf cap_cmim w=75u l=75u
-xcbyp_7 ed_byp vssrf cap_cmim w=75u l=75u
+* 21 plates of 8.4 pF beside Ls, outside the drawn core, in series with 3 ohm.
+* Below the Ls-Cbyp resonance the emitter looks capacitive, which with Q1's
+* current gain gives a negative input resistance. Rbyp makes the emitter lossy
+* there while beta is still partly real, and the large bank keeps that
+* resonance near 0.7 GHz, so 3 ohm is enough at every corner.
+xrbyp ed_rt ed_byp vss rppd w=40u l=0.2u ; 3 ohm
+xcbyp_01 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_02 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_03 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_04 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_05 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_06 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_07 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_08 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_09 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_10 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_11 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_12 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_13 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_14 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_15 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_16 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_17 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_18 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_19 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_20 ed_byp vssrf cap_cmim w=75u l=75u
+xcbyp_21 ed_byp vssrf cap_cmim w=75u l=75u
 
 * OUTPUT TANK
 * loaded Q of 3.2 at c2, centred on 2.49 GHz
@@ -68,11 +84,15 @@ xesd_gnd_up vdda vssrf vss diodevss_2kv
 xesd_gnd_down vdda vss vssrf diodevss_2kv
 
 * SUPPLY DECOUPLING
-* beside Ld, so the tank returns to VSS on chip rather than through the supply pin
-xcdec1 vdda vss cap_cmim w=75u l=75u
-xcdec2 vdda vss cap_cmim w=75u l=75u
-xcdec3 vdda vss cap_cmim w=75u l=75u
-xcdec4 vdda vss cap_cmim w=75u l=75u
+* Damped, so the tank's RF current returns through the VDDA pads and not through
+* VSS, which holds Q2's base. Through VSS it bounced Q2's base with the output
+* current, and Q1's collector-base capacitance fed that back to the input (mu
+* 0.94 near 3.5 GHz on 1 nH bonds). 30 ohm also damps the bonds' supply resonance.
+xrdec vdda_dec vss vss rppd w=4u l=0.2u ; 30 ohm
+xcdec1 vdda vdda_dec cap_cmim w=75u l=75u
+xcdec2 vdda vdda_dec cap_cmim w=75u l=75u
+xcdec3 vdda vdda_dec cap_cmim w=75u l=75u
+xcdec4 vdda vdda_dec cap_cmim w=75u l=75u
 
 * WIRE LOADS
 * RF input route, pad to Cin, about 100 um of TopMetal2
@@ -80,7 +100,7 @@ cwrfin rfin vss 15f
 * RF output route, Cout to pad
 cwrfout rfout vss 15f
 * core to the Cbyp bank, about 40 um of 10 um wide Metal5 and TopMetal1
-rwed ed ed_byp 0.05
+rwed ed ed_rt 0.05
 cwed ed vss 10f
 * test pin route from the mux to its pad
 rwatest atest_pad atest 5

@@ -119,6 +119,7 @@ def cascode_bias():
 # Trim DAC
 FIXED_UNITS = 48
 BITS = 5
+DAC_PLACES = 10 * 12  # 8 by 10 sources inside a ring of dummies
 STEER_WIDTH = 4
 DUMP_WIDTH = 2
 SWITCH_LENGTH = 0.45
@@ -140,6 +141,13 @@ def trim_dac():
         body += [f"* steering pair, {STEER_WIDTH}u and {DUMP_WIDTH}u a unit for a 25 mV drop into iout",
                  f"Xb{bit}on iout tb{bit} n{bit} vdda sg13_hv_pmos {mos_sizes(STEER_WIDTH * weight, SWITCH_LENGTH)}",
                  f"Xb{bit}off vss t{bit} n{bit} vdda sg13_hv_pmos {mos_sizes(DUMP_WIDTH * weight, SWITCH_LENGTH)}"]
+    body.append("")
+
+    dummies = DAC_PLACES - FIXED_UNITS - (2 ** BITS - 1)
+    body += ["* DUMMIES",
+             "* The ring around the source array and its one spare place, all terminals on vdda,",
+             "* so the outer sources see the same neighbours as the inner ones."]
+    body += [f"{name} vdda vdda vdda vdda {PMOS_UNIT}" for name in numbered("Xdummy", dummies, 2)]
     return subckt("trim_dac", "vdda vss vbp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 iout", body)
 
 
@@ -147,6 +155,8 @@ def trim_dac():
 REFERENCE_UNITS = 4
 REFERENCE_SEGMENTS = 25
 REPLICA_FEED_SEGMENTS = 50
+FEED_ROW_DUMMIES = 2  # one at each end of the feed row
+RE_ROW_DUMMIES = 4  # and of the two emitter resistor rows
 
 
 def bias_mirror():
@@ -176,6 +186,14 @@ def bias_mirror():
     body += ["",
              f"* {REPLICA_FEED_SEGMENTS} Rfeed units to Q3's base, which runs at 1/{REPLICA_FEED_SEGMENTS} of Q1's current"]
     body += ladder("Xrfeed3_", "rfeed3_", "vb", "fb3", REPLICA_FEED_SEGMENTS, rfeed_unit)
+    body.append("")
+
+    body += ["* END DUMMIES",
+             "* Every resistor row, the emitter rows that Xre shares with Re and the replica too,",
+             "* ends in a shorted segment on vss, so its outer segments see the same neighbours",
+             "* as the inner ones."]
+    body += [f"{name} vss vss vss {rfeed_unit}" for name in numbered("Xdummy_rf", FEED_ROW_DUMMIES)]
+    body += [f"{name} vss vss vss {re_unit}" for name in numbered("Xdummy_re", RE_ROW_DUMMIES)]
     body.append("")
 
     body += ["* DECOUPLING",

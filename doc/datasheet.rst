@@ -108,8 +108,9 @@ by successive approximation the highest code that keeps 50 times the pin
 current at or below the target, and keeps that code or the next, whichever is
 nearer. The target is 5.04 mA (``make size BETA=100 RS=50 F=2.45e9``). ATEST must be forced
 only once VDDA is up: with VDDA off, a tester holding ATEST at 1.5 V drives
-4.6 to 5.9 mA into the pin. A reset should be given only with the register in
-a dump mode, because it closes the dump at once with no dead time.
+5.2 to 6.6 mA into the pin (supply-order bench, see ATEST with VDDA off). A
+reset should be given only with the register in a dump mode, because it
+closes the dump at once with no dead time.
 
 Electrical characteristics
 --------------------------
@@ -268,7 +269,8 @@ one corner at a time. SCLK is constrained at 100 ns, SDI, LOAD and RSTN arrive
 75 ns after its rising edge, and the outputs drive a level shifter or a pad.
 The routed register has 74 cells. The planted fault ``dead_time`` (the new
 switch closing on the edge that opens the old one) gives 272 failures in the
-testbench.
+testbench (the logic bench with the fault patched in, as ``make case
+CASE=dead_time BENCH=logic CORNER=tt`` runs it, RTL, rerun on 6c2477c).
 
 Curves
 ------
@@ -317,18 +319,347 @@ Layout
 
    The control register after the kit's OpenROAD flow (74 cells).
 
+Integration
+-----------
+
+The amplifier and its control register are placed as one IP. The input loop
+(the emitter bypass bank Cbyp, the shunt coil at RFIN and RFIN's diode to
+ground) returns on its own ground VSSRF, and every other return is on VSS.
+The chip provides the pads, the rail clamp between VDDA and VSS and the IO
+cells of the logic pins.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 46 12
+
+   * - Pin
+     - Direction
+     - Domain
+     - Levels
+     - Pads
+   * - RFIN
+     - RF input
+     - VDDA, returns on VSSRF
+     - 50 ohm, AC coupled by Cin. The shunt coil (15 nH and 30 ohm) holds
+       the pin at VSSRF, so no DC is applied to it.
+     - 1
+   * - RFOUT
+     - RF output
+     - VDDA
+     - 50 ohm, AC coupled by Cout
+     - 1
+   * - VDDA
+     - supply
+     - analog
+     - 1.71 to 1.89 V
+     - see Reference mount
+   * - VDDD
+     - supply
+     - logic
+     - 1.08 to 1.32 V
+     - see Reference mount
+   * - VSS
+     - ground
+     -
+     - substrate and every return but the input loop's
+     - see Reference mount
+   * - VSSRF
+     - ground
+     -
+     - return of Cbyp, the shunt coil and RFIN's diode to ground, within
+       0.3 V of VSS
+     - see Reference mount
+   * - ATEST
+     - analog, forced by the tester
+     - VDDA
+     - 1.4 to 1.6 V while forced. Sinks Ic/50 in mode 01 (0.08 to 0.12 mA),
+       leakage only in the other modes.
+     - 1
+   * - SCLK
+     - input
+     - VDDD
+     - VIL at most 0.3 VDDD, VIH at least 0.7 VDDD. One sg13g2_buf_4 input
+       (3.5 to 4.0 fF).
+     - 1
+   * - SDI, LOAD, RSTN
+     - input
+     - VDDD
+     - As SCLK. One sg13g2_buf_1 input each (2.1 to 2.4 fF).
+     - 1 each
+   * - SDO
+     - output
+     - VDDD
+     - sg13g2_buf_1. Sources at least 70 uA at VDDD - 0.2 V and sinks at
+       least 100 uA at 0.2 V, into at most 0.3 pF.
+     - 1
+
+The logic pins are the routed register's own cells (see Control logic): SCLK
+enters the clock tree's sg13g2_buf_4, SDI, LOAD and RSTN each enter an
+sg13g2_buf_1, and SDO leaves through an sg13g2_buf_1. The register's outputs
+reach the level shifters through a second sg13g2_buf_1 each. The kit's Liberty
+gives no input thresholds, so we took them from DC sweeps of the kit's
+transistor netlists of both cells at the five corners and at the slow
+library's 1.08 V and 125 C (schematic). The unity-gain points of the cells'
+first stage lie between 0.42 and 0.61 VDDD in every one of these runs, inside
+the 0.3 and 0.7 VDDD given above. The SDO currents are the least of the same
+runs (ss at 1.08 V, 85 C and 125 C). The input capacitances and the 0.3 pF
+(max_capacitance of sg13g2_buf_1) are the Liberty's. SDO reaches its pad
+through one of the chip's output cells.
+
+ESD and the rail clamp
+~~~~~~~~~~~~~~~~~~~~~~
+
+RFIN, RFOUT and ATEST each carry the kit's 2 kV diode pair, diodevdd_2kv to
+VDDA and diodevss_2kv to ground (about 30 fF a diode), and an anti-parallel
+pair of diodevss_2kv joins VSSRF to VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Pad
+     - Diode to VDDA
+     - Diode to ground
+   * - RFIN
+     - diodevdd_2kv
+     - diodevss_2kv to VSSRF
+   * - RFOUT
+     - diodevdd_2kv
+     - diodevss_2kv to VSS
+   * - ATEST
+     - diodevdd_2kv
+     - diodevss_2kv to VSS
+   * - VSSRF
+     -
+     - two diodevss_2kv to VSS, one in each direction
+
+The rail clamp between VDDA and VSS is the chip's, not the block's. A
+discharge into a pad reaches VDDA through its diode and must find the clamp
+there. RFIN's discharge to ground lands on VSSRF and crosses to VSS and the
+clamp through the anti-parallel pair, which also holds VSSRF within one diode
+drop of VSS. VDDD and the logic pins carry no protection in the block, so they
+reach their pads through the chip's IO cells, which bring their own clamps
+(the kit's sg13g2_io library).
+
+ATEST with VDDA off
+~~~~~~~~~~~~~~~~~~~
+
+The diode from ATEST to VDDA conducts as soon as the pin is about 0.5 V above
+the rail. A tester that forces ATEST at 1.5 V through 100 ohm while VDDA is off
+therefore powers the analog rail through the pin. The supply-order bench holds
+VDDA at 0 V until its ramp, and there 5.2 mA (slow_cold, slow_cold_high,
+slow_fastrc_cold) to 6.6 mA (fast_hot, fast_hot_low, fast_slowrc_hot) flow
+into the pin through the diode and the path gate, with the pin at 0.84 to
+0.98 V (``atest_in_max_ua`` of ``signoff sim crossings/crossings.toml supplies
+--corner CORNER --samples 0`` at the five corners and the seven crossings of
+Corner crossings, on 6c2477c, extracted core with the other blocks as
+schematic). Before the diode was added the same bench read 4.6 to 5.9 mA,
+through the path gate and the PMOS junctions alone (``make crossings``, Corner
+crossings, Findings). A floating rail would be charged through the same diode
+instead.
+
+ATEST must be forced only once VDDA is up, and released (open or at 0 V)
+before VDDA goes down.
+
+Absolute maximum ratings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ratings keep every device within the limits of the SG13G2 Process
+Specification (Rev. 1.2) and the pads' diodes out of conduction. Where a limit
+was simulated at the five corners, the lowest is taken and rounded down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 18 50
+
+   * - Parameter
+     - Min
+     - Max
+     - Basis
+   * - VDDA to VSS
+     - -0.3 V
+     - 2.3 V
+     - Every npn13G2 stays within BVCEO (1.4 V minimum, section 3.1) up to
+       VDDA = 2.39 V at fast_cold (2.51 V at slow_hot), where the collector
+       of the reference's delta-VBE pair reaches it first, in both modes.
+       The thick-oxide MOS see at most VDDA against 3.3 V (sections 2.4 and
+       2.5). Below VSS the diodes' substrate junctions conduct.
+   * - VDDD to VSS
+     - -0.3 V
+     - 1.65 V
+     - Thin-oxide MOS, VGS at most 1.65 V at 125 C (sections 2.1 and 2.2):
+       the standard cells and the shifters' input inverters.
+   * - SCLK, SDI, LOAD, RSTN
+     - -0.3 V
+     - VDDD + 0.3 V, at most 1.65 V
+     - Thin-oxide gates with no diode in the block.
+   * - ATEST
+     - -0.3 V
+     - 2.0 V, at most VDDA + 0.3 V
+     - In mode 01 Q4's VCE reaches BVCEO with the pin at 2.08 V at slow_cold
+       (2.37 V at fast_hot). Past VDDA + 0.3 V or below VSS - 0.3 V the pin's
+       diodes conduct.
+   * - RFIN, RFOUT, DC
+     - -0.3 V
+     - VDDA + 0.3 V
+     - Forward conduction of the pad's diodes.
+   * - Input power at RFIN from 50 ohm
+     -
+     - +4 dBm
+     - The pad's peak reaches 0.5 V, where RFIN's diode to VSSRF passes
+       about 1 uA at 85 C. An estimate from the diode, not a large-signal
+       run.
+   * - VSSRF to VSS
+     - -0.3 V
+     - 0.3 V
+     - Forward conduction of the anti-parallel pair.
+
+The VCE limits come from DC sweeps of VDDA (1.5 to 2.8 V) and of the tester's
+force on ATEST (0.8 to 2.8 V in mode 01) at each corner, with the largest
+collector-emitter voltage of every npn13G2 in the circuit, on the DC
+operating points described under Supply currents. The diodes' conduction
+comes from a DC sweep of the kit's diodevss_2kv and diodevdd_2kv (dio_tt),
+which pass 1 nA at 0.28 to 0.29 V and 1 uA at 0.53 to 0.56 V forward at 85 C,
+and 1 uA at 0.65 to 0.67 V at 27 C.
+
+Supply currents
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 22 30
+
+   * - Current
+     - tt
+     - Worst corner
+     - Run
+   * - VDDA, test mode off
+     - 5.53 mA
+     - 6.71 mA (fast_hot)
+     - whole bench, ``idd_ma``
+   * - VDDA, test mode on
+     - 5.43 mA
+     - 6.59 mA (fast_hot)
+     - DC operating points
+   * - ATEST, test mode on, into the pin
+     - 0.101 mA
+     - 0.122 mA (fast_hot)
+     - DC operating points
+   * - VDDD, buffers and level shifters, either mode
+     - 0.9 nA
+     - 55 nA (fast_hot)
+     - DC operating points
+   * - VDDD, register at rest
+     -
+     - 0.08 uA (slow library, 125 C)
+     - flow bench, power report
+   * - VDDD, register while SCLK runs at 10 MHz
+     -
+     - 15 uA (slow, 1.08 V) to 19 uA (fast, 1.32 V)
+     - flow bench, power report
+
+The whole bench (``signoff sim signoff/ganmatch.toml whole --corner tt
+--samples 0``, and the same at fast_hot, on 6c2477c) powers the circuit up,
+loads the tester's code in mode 00 and averages the VDDA current before the
+tone, on the extracted core with the other blocks as schematic. The DC
+operating points were made on 6c2477c with the netlists that signoff hands
+the supply-order bench at each corner (the core extracted with capacitance
+only, so that its DC equals the schematic's, and the other blocks as
+schematic), at the tester's code (16
+at tt, 25 at the slow corners, 8 at the fast ones), with the register's
+outputs held as sources, ATEST forced at 1.5 V through 100 ohm and both RF
+ports terminated. In test mode off they read the same 5.53 and 6.71 mA as the
+whole bench. Test mode moves the replica's current from VDDA to the pin and
+adds nothing else. The register is not in these netlists (it runs as RTL), so
+its current is the OpenROAD power report of the routed register with its
+parasitics (``signoff sim signoff/ganmatch.toml flow``, on 6c2477c), with
+OpenSTA's default activity on the inputs. Once loaded the register sits with
+SCLK stopped and draws only its leakage.
+
+Power-up and serial load
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+VDDA and VDDD may come up in either order. While VDDD is absent the level
+shifters power up with the dump closed and the path gate open. The register
+holds an unknown word from power-up until RSTN is pulsed, so it is reset
+before ATEST is forced. The supply-order bench holds the register's outputs at
+their reset state and ramps each supply in 10 us, 100 us apart, in both
+orders. In it at most 0.023 uA flow out of ATEST, VDDA delivers at most 7.6 mA
+and VDDD at most 0.25 uA (runs named under ATEST with VDDA off). The sequence
+is:
+
+1. VDDA and VDDD are brought up, in either order.
+2. The reference settles within 2 us after VDDA passes 1.71 V (1.12 us worst,
+   slow_hot with a 1 us ramp, ``startup`` row of the release run, extracted
+   core).
+3. RSTN is pulsed low once VDDD is up, which sets code 16 and mode 00.
+4. The word is shifted in and loaded as described under Register, with four
+   more SCLK cycles after LOAD for a mode change.
+5. ATEST is forced, and trimming can start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 42
+
+   * - Parameter
+     - Value
+     - Note
+   * - SCLK period
+     - at least 100 ns
+     - The constraint, the benches and the two-cycle dead time of a mode
+       change are all taken at 100 ns.
+   * - LOAD setup to the rising SCLK
+     - at least 1.3 ns
+     - The tester gives 25 ns.
+   * - SDI setup to the rising SCLK
+     - at least 0.4 ns
+     - The tester gives 25 ns.
+   * - SDI and LOAD hold after the rising SCLK
+     - at least 0.1 ns
+     - The tester gives 75 ns.
+   * - RSTN released before the rising SCLK (recovery)
+     - at least 0.8 ns
+     -
+   * - SDO after the rising SCLK
+     - 0.35 to 0.98 ns
+     - into 40 fF, fast to slow library
+
+The setup, hold and SDO figures come from OpenSTA on the routed netlist of
+the flow bench (``signoff sim signoff/ganmatch.toml flow``, on 6c2477c) with
+its parasitics, the bench's constraints and its 5% derate, at the slow
+library (1.08 V, 125 C) and the fast one (1.32 V, -40 C). Each input port was
+timed alone against the 75 ns input delay of the constraints, so the setup
+needed is 25 ns less the slack and the hold needed is 75 ns less the slack.
+The LOAD path is the one in the flow bench's own OpenSTA report of the slow
+library (``sta_slow.log`` in its run folder), 23.72 ns of setup slack. The
+register's own paths would allow a far shorter period, but the dead time of a
+mode change counts SCLK cycles and has been checked at 100 ns only.
+
+Reference mount
+~~~~~~~~~~~~~~~
+
+Not written yet: it will give the package, bond wires and board, and the pad
+counts of VDDA, VDDD, VSS and VSSRF.
+
 Known limits
 ------------
 
 - The locked stability row sits at 1.0001 at 0.1 GHz at every corner, where
   the output is a nearly lossless coil. Over the band with gain mu is at
-  least 1.011.
+  least 1.012 (``mu_gain_band_min`` of lna_sp at the five corners, rerun on
+  the release commit d294f71, extracted core).
 - The stretch IIP3 reads -12.41 dBm at tt (extracted, release run), 0.4 dB
   short of -12 dBm. The model gives -13.2 dBm (make sweeps).
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
-  below the npn13G2 model's 0.65 V. A schematic case at four times the
-  density moved the trimmed current at fast_hot from 1.09% to 0.43%.
-- With VDDA off, ATEST must not be forced (4.6 to 5.9 mA flow into the pin).
+  below the npn13G2 model's 0.65 V (DC operating point at fast_hot and code
+  8 on 6c2477c, reference as schematic, see Supply currents). A schematic
+  case at four times the density moved the trimmed current at fast_hot from
+  1.09% to 0.43%.
+- With VDDA off, ATEST must not be forced (5.2 to 6.6 mA flow into the pin
+  in the supply-order bench, see ATEST with VDDA off).
 - A reset closes the dump switch at once, without the dead time of a mode
   change.
 - The model's noise figure is 0.07 to 0.23 dB below the extracted

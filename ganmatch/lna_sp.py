@@ -38,9 +38,9 @@ def control(corner, target):
     return lines
 
 
-def s_parameters(folder):
-    forward = spice.table(Path(folder) / "forward.txt", 2, complex_values=True)
-    reverse = spice.table(Path(folder) / "reverse.txt", 2, complex_values=True)
+def s_parameters(folder, forward_file="forward.txt", reverse_file="reverse.txt"):
+    forward = spice.table(Path(folder) / forward_file, 2, complex_values=True)
+    reverse = spice.table(Path(folder) / reverse_file, 2, complex_values=True)
     if [row[0] for row in forward] != [row[0] for row in reverse]:
         raise spice.SpiceError("forward and reverse sweeps differ in frequency")
     # unit sources behind 50 ohm: S11 = 2 v(in) - 1, S21 = 2 v(out)

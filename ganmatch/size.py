@@ -97,28 +97,61 @@ def design_ls(circuit_path):
     return float(match.group(1)) * scale
 
 
-def positive(name):
-    def convert(text):
-        try:
-            value = float(text)
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"{name} must be a number, not '{text}'") from None
-        if not math.isfinite(value) or value <= 0:
-            raise argparse.ArgumentTypeError(f"{name} must be a positive finite number, not '{text}'")
-        return value
-    return convert
+# ranges that make size accepts, with the unit and scale of its messages
+RANGES = {
+    "BETA": (10, 1000, "", 1.0),
+    "RS": (10, 200, "ohm", 1.0),
+    "F": (0.1e9, 20e9, "GHz", 1e9),
+    "LS": (0.01e-9, 5e-9, "nH", 1e-9),
+}
+SUFFIXES = {"n": 1e-9, "p": 1e-12}
+
+
+def in_range(name, value, shown):
+    low, high, unit, scale = RANGES[name]
+    if not low <= value <= high:
+        raise SizeError(f"{name} = {shown} is outside {low / scale:g} to {high / scale:g} {unit}".rstrip())
+    return value
+
+
+def checked(name, text, suffixes=False):
+    """A value of make size in its range, or a SizeError that says why not."""
+    body, multiplier = text.strip(), 1.0
+    if suffixes and body[-1:].lower() in SUFFIXES:
+        body, multiplier = body[:-1], SUFFIXES[body[-1].lower()]
+    try:
+        value = float(body) * multiplier
+    except ValueError:
+        form = "a number in henry (0.3e-9) or with n or p (0.3n)" if suffixes else "a number"
+        raise SizeError(f"{name} must be {form}, not '{text}'") from None
+    if not math.isfinite(value):
+        raise SizeError(f"{name} must be finite, not '{text}'")
+    return in_range(name, value, text)
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"make size: {message}\n")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="make size", description=__doc__)
-    parser.add_argument("--beta", required=True, type=positive("BETA"))
-    parser.add_argument("--rs", required=True, type=positive("RS"))
-    parser.add_argument("--f", required=True, type=positive("F"))
-    parser.add_argument("--ls", type=positive("LS"), help="emitter coil in henry (default: the circuit's)")
+    parser = Parser(prog="make size", description=__doc__)
+    parser.add_argument("--beta", required=True)
+    parser.add_argument("--rs", required=True)
+    parser.add_argument("--f", required=True)
+    parser.add_argument("--ls", help="emitter coil in henry, or with n or p (default: the circuit's)")
     parser.add_argument("--card", help="npn13G2 model card (default: the kit's)")
     args = parser.parse_args(argv)
 
     try:
+        beta = checked("BETA", args.beta)
+        rs = checked("RS", args.rs)
+        frequency = checked("F", args.f)
+        if args.ls is not None:
+            ls = checked("LS", args.ls, suffixes=True)
+        else:
+            ls = design_ls(CIRCUIT)
+            in_range("LS", ls, f"{ls:g} in {CIRCUIT.name}")
         if args.card:
             card = Path(args.card)
         else:
@@ -127,22 +160,21 @@ def main(argv=None):
                 raise SizeError("PDK_ROOT is not set")
             card = Path(pdk_root) / MODEL_CARD
         rb_unit = unit_base_resistance(card)
-        ls = args.ls if args.ls is not None else design_ls(CIRCUIT)
     except SizeError as error:
         print(f"make size: {error}", file=sys.stderr)
         return 2
 
-    count = emitter_count(rb_unit, args.rs)
+    count = emitter_count(rb_unit, rs)
     rb = rb_unit / count
-    current = optimum_current(rb, args.rs, args.beta, args.f, ls)
+    current = optimum_current(rb, rs, beta, frequency, ls)
     print(f"rb_unit_ohm = {rb_unit:.2f}")
     print(f"ls_nh = {ls * 1e9:.3f}")
     print(f"emitters = {count}")
     print(f"replica_units = {REPLICA_UNITS}")
     print(f"rb_ohm = {rb:.3f}")
-    print(f"re_opt_ohm = {re_opt(rb, args.rs, args.beta, args.f, ls):.3f}")
+    print(f"re_opt_ohm = {re_opt(rb, rs, beta, frequency, ls):.3f}")
     print(f"ic_ma = {current * 1e3:.3f}")
-    print(f"nf_min_db = {noise_figure_db(rb, args.rs, args.beta):.3f}")
+    print(f"nf_min_db = {noise_figure_db(rb, rs, beta):.3f}")
     return 0
 
 

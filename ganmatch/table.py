@@ -17,6 +17,7 @@ RF_ROWS = ("nf", "s21", "s11", "stability")
 VIEWS = ("schematic", "extracted")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_SIDES = (("nf_model_db", "model"), ("nf_transistors_db", None))  # None: the run's own view
+FLOW_LIBRARIES = ("slow", "fast")  # the flow bench times each alone and prints both
 NOT_RUN = "not run"
 NOT_JUDGED = "\u2014"
 
@@ -291,11 +292,27 @@ def detail_text(detail):
     return detail
 
 
-def worst_text(spec, value):
+def worst_text(spec, value, corner=None):
     if value is None:
         return NOT_RUN
-    place = ", ".join(part for part in (value.corner, detail_text(value.detail)) if part)
+    place = ", ".join(part for part in (corner or value.corner, detail_text(value.detail)) if part)
     return f"{value_text(spec, value.value)} ({place})"
+
+
+def flow_library(spec, value, logs):
+    """The flow's library at which a slack row's worst value was timed. signoff files
+    the flow bench under tt, which names no corner of the register's timing."""
+    if value is None or spec.bench != "flow" or not spec.figure.endswith("_slack_ns"):
+        return None
+    log = logs.get(value.corner)
+    if log is None:
+        return " and ".join(FLOW_LIBRARIES)
+    side = spec.figure.removesuffix("_slack_ns")
+    found = [library for library in FLOW_LIBRARIES
+             if math.isclose(log.get(f"{side}_slack_{library}_ns", math.nan), value.value, abs_tol=5e-4)]
+    if not found:
+        raise TableError(f"row {spec.name}: no library in the flow log gives {value.value}")
+    return found[0]
 
 
 def row_title(spec):
@@ -329,7 +346,7 @@ def rf_rows(specs, values, view, schematic_logs, schematic_root):
     return rows
 
 
-def other_rows(specs, values, view, model_logs, run):
+def other_rows(specs, values, view, model_logs, run, flow_logs=None):
     """Table 2 cells: limit, unit, the worst at each corner, worst, margin, source."""
     rows = []
     for spec in ordered([spec for spec in specs if spec.name not in RF_ROWS]):
@@ -343,7 +360,8 @@ def other_rows(specs, values, view, model_logs, run):
             else:
                 cells.append(NOT_RUN if corner in spec.corners else NOT_JUDGED)
         found_worst = worst(spec, found)
-        rows.append([row_title(spec), limit_text(spec), spec.unit, *cells, worst_text(spec, found_worst),
+        library = flow_library(spec, found_worst, flow_logs or {})
+        rows.append([row_title(spec), limit_text(spec), spec.unit, *cells, worst_text(spec, found_worst, library),
                      margin_text(spec, found_worst.value if found_worst else None), source(spec, view)])
         if spec.bench == "model":
             rows += model_side_rows(spec, model_logs, view, run)
@@ -415,8 +433,9 @@ def build(run, view, run_name, schematic=None, limits=LIMITS, config=CONFIG):
     if schematic is not None and not schematic_logs:
         raise TableError(f"{schematic} holds no lna_sp log at any corner")
     model_logs = read_corner_logs(run, "model")
+    flow_logs = read_corner_logs(run, "flow")
     rf = rf_rows(specs, values, view, schematic_logs, schematic)
-    other = other_rows(specs, values, view, model_logs, run)
+    other = other_rows(specs, values, view, model_logs, run, flow_logs)
     return render(run_name, run, view, rf, other, schematic is not None)
 
 

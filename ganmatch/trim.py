@@ -1,5 +1,7 @@
 """The trim code search, as a tester makes it: at 27 C and 1.80 V, in test mode."""
 
+import re
+
 from ganmatch import design
 
 
@@ -75,4 +77,40 @@ def corner_lines(code, corner, vdd=None):
         "alter @vdump[dc] = 0",
         f"alter @vvdda[dc] = {corner['vdd'] if vdd is None else vdd}",
         f"option temp = {corner['temp']:g}",
+    ]
+
+
+def search_conditions(vddd):
+    """VDDA, ATEST and temperature of the search, read back from its own control
+    lines, and the first code that it tries."""
+    patterns = {
+        "vdda": r"alter @vvdda\[dc\] = (\S+)",
+        "atest": r"alter @vforce\[dc\] = (\S+)",
+        "temp": r"option temp = (\S+)",
+    }
+    found = {}
+    for line in test_mode_lines(vddd):
+        for name, pattern in patterns.items():
+            match = re.fullmatch(pattern, line)
+            if match:
+                found[name] = float(match.group(1))
+    missing = sorted(set(patterns) - set(found))
+    if missing:
+        raise ValueError(f"the search sets no {', '.join(missing)}")
+    found["first_code"] = 2 ** design.CODE_BITS // 2
+    return found
+
+
+def describe(vddd, supplies, corner_vdd):
+    """Lines that say where the code is found and what the two error figures are."""
+    search = search_conditions(vddd)
+    start = "the reset code" if search["first_code"] == design.CODE_RESET else "code"
+    levels = ", ".join(f"{vdd:.2f}" for vdd in supplies)
+    return [
+        f"code search in test mode at {search['temp']:g} C, VDDA {search['vdda']:.2f} V and ATEST "
+        f"{search['atest']:g} V, from {start} {search['first_code']}",
+        f"ic_error_pct is the largest |Ic - ic_target| / ic_target with the code found, at the corner's "
+        f"temperature and VDDA {levels} V",
+        f"ic_deviation_pct is the signed (Ic - ic_target) / ic_target with the code found, at the corner's "
+        f"temperature and VDDA {corner_vdd:.2f} V",
     ]

@@ -42,6 +42,8 @@ def main():
     text = spice.run(testbench.deck(corner, "trim", control(corner, target_27c)), corner["dir"], "trim")
     after = [spice.value(text, f"ic_after_{index}") for index in range(len(supplies(corner)))]
     at_corner = after[supplies(corner).index(corner["vdd"])]
+    for line in trim.describe(corner["vddd"], supplies(corner), corner["vdd"]):
+        print(line)
     print(f"code = {int(spice.value(text, 'best'))}")
     print(f"ic_target_ma = {target * 1e3:.4f}")
     print(f"ic_before_ma = {spice.value(text, 'ic_before') * 1e3:.4f}")

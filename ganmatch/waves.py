@@ -93,3 +93,17 @@ def settle_time(times, values, final, tolerance, origin):
     edge = final + band if v0 > final else final - band
     crossing = t0 + (edge - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
     return max(0.0, crossing - origin)
+
+
+def ring_ratio(times, values, first, last):
+    """Half the peak-to-peak swing in the last window over that in the first, each
+    window a (start, stop) pair. Below 1 the ringing decays; a slow drift across a
+    short window adds little to either swing."""
+    swings = []
+    for start, stop in (first, last):
+        high = extreme(times, values, start, stop, max)
+        low = extreme(times, values, start, stop, min)
+        swings.append((high - low) / 2)
+    if swings[0] <= 0:
+        raise WaveError(f"no swing in the first window {first[0]:g} to {first[1]:g} s")
+    return swings[1] / swings[0]

@@ -19,7 +19,7 @@ set GAX 0.0                     ;# Re, 25 Re and 50 Re segments
 set GAY -66.0
 set GAP 5.0
 set GA_ROWS 20.0                ;# pitch of the two emitter resistor rows
-set DX0 132.0                   ;# DAC sources
+set DX0 132.0                   ;# DAC sources, from the dummy ring's corner
 set DY0 22.0
 set DPX 5.92
 set DPY 10.84
@@ -30,7 +30,7 @@ set SPY -8.0
 set VBY -20.0                   ;# vb bus on metal5
 
 # DAC trunks on metal4, right of both DAC arrays
-set trunk_x0 [expr {max($DX0 + 9 * $DPX + 4.0, $SX0 + 24 * $SPX + 2.0)}]
+set trunk_x0 [expr {max($DX0 + 11 * $DPX + 4.0, $SX0 + 24 * $SPX + 2.0)}]
 set vss_trunk [expr {$trunk_x0 + 7 * 1.2}]
 
 # HELPERS
@@ -395,7 +395,10 @@ proc interleave {chains} {
 
 # Draw one row of equal segments and wire each chain in series with metal2 tracks above and
 # below, assigned left edge first. taps gives, for an outer net, the x where it must be reachable.
-proc resistor_row {cell x0 y0 pitch head chains taps} {
+# A dummy segment at each end has its heads strapped on metal1 and joins the net named by
+# dummy, on the side where the row already carries that net. A row without that net gets it
+# on the outermost track below, away from the chains' own nodes.
+proc resistor_row {cell x0 y0 pitch head chains taps dummy} {
     set order [interleave $chains]
     foreach {name count start end} $chains { set info($name) [list $count $start $end] }
     set pins [dict create]
@@ -413,6 +416,14 @@ proc resistor_row {cell x0 y0 pitch head chains taps} {
         dict lappend pins bottom,$lower $x
         incr slot
     }
+    set tie [expr {[dict exists $pins top,$dummy] && ![dict exists $pins bottom,$dummy] ? "top" : "bottom"}]
+    set outer [expr {![dict exists $pins $tie,$dummy]}]
+    foreach slot [list -1 $slot] {
+        set x [expr {$x0 + $slot * $pitch}]
+        place $cell $x $y0
+        rect metal1 [expr {$x - 0.23}] [expr {$y0 - $head}] [expr {$x + 0.23}] [expr {$y0 + $head}]
+        dict lappend pins $tie,$dummy $x
+    }
     set result [dict create]
     foreach side {top bottom} {
         set spans {}
@@ -422,8 +433,13 @@ proc resistor_row {cell x0 y0 pitch head chains taps} {
             if {[dict exists $taps $net]} { lappend xs {*}[dict get $taps $net] }
             lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net $xs]
         }
+        set spans [lsort -real -index 0 $spans]
+        if {$outer && $side eq $tie} {
+            set index [lsearch -index 2 $spans $dummy]
+            set spans [list {*}[lreplace $spans $index $index] [lindex $spans $index]]
+        }
         set ends {}
-        foreach span [lsort -real -index 0 $spans] {
+        foreach span $spans {
             lassign $span left right net xs
             set track 0
             while {$track < [llength $ends] && [lindex $ends $track] > $left - 1.0} { incr track }
@@ -443,14 +459,23 @@ proc resistor_row {cell x0 y0 pitch head chains taps} {
     return $result
 }
 
+# Matched instances in a leaf netlist against the count drawn
+proc check_count {file pattern count} {
+    set found [expr {[llength [instances $file $pattern]] / 2}]
+    if {$found != $count} { error "$file has $found instances $pattern, the layout draws $count" }
+}
+
 # feeds: Rfeed as a 2-by-2 group, Rref and 50 Rfeed, all from vb
+set vss_x [expr {$GAX - 4.4}]
 set feed_chains [series_chains bias_mirror.sp {Xrfeed\w*|Xrref\d+} vb {fb1 fb3 base}]
 set feed_count 0
 foreach {name count start end} $feed_chains { incr feed_count $count }
 set feeds [resistor_row $rf_cell $GBX $GBY $GBP 4.95 $feed_chains \
-    [dict create vb $lxc fb1 [expr {($bx1 + $bx2) / 2}] fb3 $qxb base $rxb]]
+    [dict create vb $lxc fb1 [expr {($bx1 + $bx2) / 2}] fb3 $qxb base $rxb vss $vss_x] vss]
+check_count bias_mirror.sp {Xdummy_rf\d+} 2
+report [format "feed row: %d segments at %.2f um, 2 end dummies" $feed_count $GBP]
 # enlarge the segments' metal2 heads, which alone are under the least area (M2.d)
-for {set slot 0} {$slot < $feed_count} {incr slot} {
+for {set slot -1} {$slot <= $feed_count} {incr slot} {
     set x [expr {$GBX + $slot * $GBP}]
     foreach sign {1 -1} {
         cbox metal2 $x [expr {$GBY + $sign * 4.98}] 0.36 0.44
@@ -479,15 +504,23 @@ proc split_rows {chains} {
 }
 lassign [split_rows [concat [series_chains lna.sp {xre_\d+|xre3_\d+} {ed re3_01} vss] \
                             [series_chains bias_mirror.sp {Xre\d+} emitter vss]]] upper lower mids
-set left_taps [dict create ed [expr {$GAX - 3.0}] vss [expr {$GAX - 4.4}]]
+set left_taps [dict create ed [expr {$GAX - 3.0}] vss $vss_x]
 set x [expr {$GAX - 5.8}]
 foreach mid $mids {
     dict set left_taps $mid $x
     set x [expr {$x - 1.4}]
 }
 set emitters [resistor_row $re_cell $GAX $GAY $GAP 0.57 $upper \
-    [dict merge $left_taps [dict create emitter $lxe re3_01 $qxe vss [list [dict get $left_taps vss] $vss_trunk]]]]
-set emitters_low [resistor_row $re_cell $GAX [expr {$GAY - $GA_ROWS}] $GAP 0.57 $lower $left_taps]
+    [dict merge $left_taps [dict create emitter $lxe re3_01 $qxe vss [list [dict get $left_taps vss] $vss_trunk]]] vss]
+set emitters_low [resistor_row $re_cell $GAX [expr {$GAY - $GA_ROWS}] $GAP 0.57 $lower $left_taps vss]
+set counts {}
+foreach chains [list $upper $lower] {
+    set total 0
+    foreach {name count start end} $chains { incr total $count }
+    lappend counts $total
+}
+check_count bias_mirror.sp {Xdummy_re\d+} 4
+report [format "emitter rows: %d and %d segments at %.2f um, 4 end dummies" {*}$counts $GAP]
 
 # outer nets of the resistor rows
 proc tap_at {rows key x lo hi} {
@@ -501,6 +534,7 @@ set y [tap_at $feeds top,fb3 $qxb 2 4]
 rect metal4 [expr {$qxb - 0.25}] $y [expr {$qxb + 0.25}] [expr {$qyb - $base_l}]
 set y [tap_at $feeds bottom,base $rxb 2 4]
 rect metal4 [expr {$rxb - 0.25}] $y [expr {$rxb + 0.25}] $join_b
+tap_at $feeds bottom,vss $vss_x 2 5
 set y [tap_at $emitters top,emitter $lxe 2 4]
 rect metal4 [expr {$lxe - 0.25}] $y [expr {$lxe + 0.25}] $join_e
 set y [tap_at $emitters top,re3_01 $qxe 2 4]
@@ -528,7 +562,6 @@ dict for {net x} $left_taps {
 }
 lassign [dict get $emitters top,ed] left right y
 tag ed metal2 [expr {$GAX - 3.0}] $y
-set vss_x [expr {$GAX - 4.4}]
 lassign [dict get $emitters top,vss] left right vss_top
 stack $vss_x $vss_top 3 5 0.4
 set array_vss [expr {[uy -1] + 3.55}]
@@ -537,15 +570,21 @@ stack $vss_x $array_vss 1 5 0.4
 tag vss metal2 $vss_x $vss_top
 
 # DAC SOURCES
-# 8 by 10 places; a place and its mirror image through the centre take the same bit, and
-# the one place left over, mirroring bit 0, holds a dummy with drain and source on vdda.
+# 10 by 12 places, whose outer ring holds dummies. Inside, a place and its mirror image through
+# the centre take the same bit, and the one place left over, mirroring bit 0, holds a dummy too.
+# A dummy has its gate, drain and source on vdda.
+set DAC_ROWS 10
+set DAC_COLS 12
+for {set r 0} {$r < $DAC_ROWS} {incr r} {
+    for {set c 0} {$c < $DAC_COLS} {incr c} { set place($r,$c) vdda }
+}
 set pairs {}
-for {set i 0} {$i < 8} {incr i} {
-    for {set j 0} {$j < 10} {incr j} {
-        set mi [expr {7 - $i}]
-        set mj [expr {9 - $j}]
-        if {$i * 10 + $j > $mi * 10 + $mj} continue
-        lappend pairs [list [expr {hypot($i - 3.5, ($j - 4.5) * 0.55)}] $i $j $mi $mj]
+for {set r 1} {$r < $DAC_ROWS - 1} {incr r} {
+    for {set c 1} {$c < $DAC_COLS - 1} {incr c} {
+        set mr [expr {$DAC_ROWS - 1 - $r}]
+        set mc [expr {$DAC_COLS - 1 - $c}]
+        if {$r * $DAC_COLS + $c > $mr * $DAC_COLS + $mc} continue
+        lappend pairs [list [expr {hypot($r - ($DAC_ROWS - 1) / 2.0, ($c - ($DAC_COLS - 1) / 2.0) * 0.55)}] $r $c $mr $mc]
     }
 }
 set pairs [lsort -real -index 0 $pairs]
@@ -564,9 +603,9 @@ foreach pair [lrange $pairs 1 end] {
         if {$behind > $lag} { set lag $behind; set best $net }
     }
     incr given($best)
-    lassign $pair distance i j mi mj
-    set place($i,$j) $best
-    set place($mi,$mj) $best
+    lassign $pair distance r c mr mc
+    set place($r,$c) $best
+    set place($mr,$mc) $best
     incr slot
 }
 set tracks {vdda iout n0 n1 n2 n3 n4}
@@ -574,53 +613,66 @@ proc trunk_x {net} {
     global tracks trunk_x0
     return [expr {$trunk_x0 + [lsearch $tracks $net] * 1.2}]
 }
-set dx1 [expr {$DX0 - 5.0}]
-set dx2 [expr {$DX0 + 9 * $DPX + 3.0}]
-for {set i 0} {$i < 8} {incr i} {
-    set y [expr {$DY0 + $i * $DPY}]
-    for {set j 0} {$j < 10} {incr j} {
-        if {![info exists place($i,$j)]} continue
-        set x [expr {$DX0 + $j * $DPX}]
+# vbp comes up the gaps beside the two dummy columns
+set feed_left [expr {$DX0 + 0.5 * $DPX}]
+set feed_right [expr {$DX0 + ($DAC_COLS - 1.5) * $DPX}]
+set units 0
+set dummies 0
+for {set r 0} {$r < $DAC_ROWS} {incr r} {
+    set y [expr {$DY0 + $r * $DPY}]
+    set active 0
+    for {set c 0} {$c < $DAC_COLS} {incr c} {
+        set x [expr {$DX0 + $c * $DPX}]
         place $src_cell $x $y
         cbox via2 [expr {$x + 2.19}] [expr {$y - 3.0}] 0.2 0.4
-        cbox via2 [expr {$x - 2.19}] [expr {$y - 2.0 + [lsearch $tracks $place($i,$j)] - 1}] 0.2 0.4
+        cbox via2 [expr {$x - 2.19}] [expr {$y - 3.0 + [lsearch $tracks $place($r,$c)]}] 0.2 0.4
+        if {$place($r,$c) eq "vdda"} {
+            rect metal1 [expr {$x - 0.5}] [expr {$y + 4.115}] [expr {$x + 0.5}] [expr {$y + 5.3}]
+            incr dummies
+        } else {
+            incr active
+        }
     }
-    for {set t 0} {$t < 7} {incr t} {
-        set yt [expr {$y - 3.0 + $t}]
-        set net [lindex $tracks $t]
-        rect metal3 [expr {$DX0 - 2.5}] [expr {$yt - 0.25}] [expr {[trunk_x $net] + 0.3}] [expr {$yt + 0.25}]
+    incr units $active
+    # a row of dummies needs the vdda track alone
+    foreach net [expr {$active ? $tracks : "vdda"}] {
+        set yt [expr {$y - 3.0 + [lsearch $tracks $net]}]
+        set xt [expr {$net eq "vdda" ? $DX0 - 2.5 : $DX0 + $DPX - 2.5}]
+        rect metal3 $xt [expr {$yt - 0.25}] [expr {[trunk_x $net] + 0.3}] [expr {$yt + 0.25}]
         cbox via3 [trunk_x $net] $yt 0.4 0.4
     }
-    # gate bars, open at the dummy, whose gate goes to the vdda tie above it
-    set bars [list [expr {$DX0 - 1.94}] [expr {$DX0 + 9 * $DPX + 1.94}]]
-    for {set j 0} {$j < 10} {incr j} {
-        if {$place($i,$j) ne "vdda"} continue
-        set x [expr {$DX0 + $j * $DPX}]
-        set bars [list [lindex $bars 0] [expr {$x - $DPX + 1.94}] [expr {$x + $DPX - 1.94}] [lindex $bars 1]]
-        rect metal1 [expr {$x - 0.5}] [expr {$y + 4.115}] [expr {$x + 0.5}] [expr {$y + 5.3}]
+    if {!$active} continue
+
+    # gate bars, open at each dummy, whose gate goes to the vdda tie above it
+    set bars [list [expr {$feed_left - 0.3}] [expr {$feed_right + 0.3}]]
+    for {set c 1} {$c < $DAC_COLS - 1} {incr c} {
+        if {$place($r,$c) ne "vdda"} continue
+        set x [expr {$DX0 + $c * $DPX}]
+        set bars [list {*}[lrange $bars 0 end-1] [expr {$x - $DPX + 1.94}] [expr {$x + $DPX - 1.94}] [lindex $bars end]]
     }
     foreach {left right} $bars {
         rect metal1 $left [expr {$y + 4.115}] $right [expr {$y + 4.325}]
     }
-    rect metal1 $dx1 [expr {$y + 4.115}] [expr {$DX0 - 1.94}] [expr {$y + 4.5}]
-    cbox via1 [expr {$dx1 + 0.5}] [expr {$y + 4.3}] 0.4 0.4
-    rect metal1 [lindex $bars end] [expr {$y + 4.115}] [expr {$dx2 + 0.3}] [expr {$y + 4.325}]
-    rect metal1 [expr {$dx2 - 0.4}] [expr {$y + 4.115}] [expr {$dx2 + 0.3}] [expr {$y + 4.6}]
-    cbox via1 [expr {$dx2 - 0.1}] [expr {$y + 4.35}] 0.4 0.4
+    foreach x [list $feed_left $feed_right] {
+        rect metal1 [expr {$x - 0.3}] [expr {$y + 4.115}] [expr {$x + 0.3}] [expr {$y + 4.6}]
+        cbox via1 $x [expr {$y + 4.36}] 0.4 0.4
+    }
 }
-# vbp reaches both ends of every bar
-set vbp_top [expr {$DY0 + 7 * $DPY + 6.4}]
-rect metal2 $dx1 [expr {$DY0 + 3.0}] [expr {$dx1 + 1.0}] $vbp_top
-rect metal2 [expr {$dx2 - 0.4}] [expr {$DY0 + 3.0}] [expr {$dx2 + 0.2}] $vbp_top
-rect metal2 $dx1 [expr {$vbp_top - 0.6}] [expr {$dx2 + 0.2}] $vbp_top
-tag vbp metal2 [expr {$dx1 + 0.5}] [expr {$DY0 + 3.5 * $DPY}]
+check_count trim_dac.sp {Xdummy\d+} $dummies
+report [format "DAC sources: %d by %d places, %d units, %d dummies" $DAC_ROWS $DAC_COLS $units $dummies]
+set vbp_top [expr {$DY0 + ($DAC_ROWS - 1) * $DPY + 6.4}]
+foreach x [list $feed_left $feed_right] {
+    rect metal2 [expr {$x - 0.25}] [expr {$DY0 + $DPY + 4.06}] [expr {$x + 0.25}] $vbp_top
+}
+rect metal2 [expr {$feed_left - 0.25}] [expr {$vbp_top - 0.6}] [expr {$feed_right + 0.25}] $vbp_top
+tag vbp metal2 $feed_left [expr {$DY0 + 4.5 * $DPY}]
 
 # nwell ties between the rows, joined to vdda
 set nx1 [expr {$DX0 - 3.0}]
-set nx2 [expr {$DX0 + 9 * $DPX + 3.0}]
-rect nwell [expr {$nx1 - 1.0}] [expr {$DY0 - 7.0}] [expr {$nx2 + 1.0}] [expr {$DY0 + 7 * $DPY + 7.0}]
-for {set i -1} {$i < 8} {incr i} {
-    set y [expr {$DY0 + $i * $DPY + 5.42}]
+set nx2 [expr {$DX0 + ($DAC_COLS - 1) * $DPX + 3.0}]
+rect nwell [expr {$nx1 - 1.0}] [expr {$DY0 - 7.0}] [expr {$nx2 + 1.0}] [expr {$DY0 + ($DAC_ROWS - 1) * $DPY + 7.0}]
+for {set r -1} {$r < $DAC_ROWS} {incr r} {
+    set y [expr {$DY0 + $r * $DPY + 5.42}]
     cbox ntap [expr {($nx1 + $nx2) / 2}] $y [expr {$nx2 - $nx1}] 0.6
     cbox ntapc [expr {($nx1 + $nx2) / 2}] $y [expr {$nx2 - $nx1 - 0.4}] 0.3
     rect metal1 [expr {$nx2 - 1.0}] [expr {$y - 0.3}] [expr {[trunk_x vdda] + 0.3}] [expr {$y + 0.3}]
@@ -671,9 +723,9 @@ for {set bit 0} {$bit <= 5} {incr bit} {
 
 # DAC trunks on metal4
 foreach net $tracks {
-    rect metal4 [expr {[trunk_x $net] - 0.3}] [expr {$sy2 - 4.0}] [expr {[trunk_x $net] + 0.3}] [expr {$DY0 + 7 * $DPY + 5.5}]
+    rect metal4 [expr {[trunk_x $net] - 0.3}] [expr {$sy2 - 4.0}] [expr {[trunk_x $net] + 0.3}] [expr {$DY0 + ($DAC_ROWS - 1) * $DPY + 5.5}]
 }
-tag vdda metal4 [trunk_x vdda] [expr {$DY0 + 3.5 * $DPY}]
+tag vdda metal4 [trunk_x vdda] [expr {$DY0 + 4.5 * $DPY}]
 rect metal4 [expr {$vss_trunk - 0.3}] $GAY [expr {$vss_trunk + 0.3}] [expr {$SY0 + 1.0}]
 
 # vb: the Qref collectors, the DAC output, Cdec and the feed row, on metal5

@@ -97,3 +97,45 @@ def test_bad_arguments_fail(args):
     result = run(*args)
     assert result.returncode != 0
     assert result.stderr.strip()
+
+
+@pytest.mark.parametrize("name, text, value", [
+    ("BETA", "100", 100.0),
+    ("BETA", " 10 ", 10.0),
+    ("RS", "200", 200.0),
+    ("F", "2.45e9", 2.45e9),
+    ("LS", "0.3e-9", 0.3e-9),
+])
+def test_checked_reads_plain_numbers(name, text, value):
+    assert size.checked(name, text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, value", [("0.3n", 0.3e-9), ("300p", 0.3e-9), ("1N", 1e-9), ("3e-10", 0.3e-9)])
+def test_checked_reads_coil_suffixes(text, value):
+    assert size.checked("LS", text, suffixes=True) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("name, text, suffixes", [
+    ("BETA", "9.99", False),
+    ("BETA", "1e300", False),
+    ("RS", "1e-300", False),
+    ("RS", "-50", False),
+    ("F", "2.45", False),
+    ("F", "inf", False),
+    ("F", "", False),
+    ("LS", "0.3n", False),
+    ("LS", "1", True),
+    ("LS", "1u", True),
+    ("LS", "n", True),
+])
+def test_checked_refuses(name, text, suffixes):
+    with pytest.raises(size.SizeError, match=name):
+        size.checked(name, text, suffixes)
+
+
+def test_circuit_coil_outside_the_range_fails(tmp_path, monkeypatch, capsys):
+    circuit = tmp_path / "ganmatch.sp"
+    circuit.write_text("xls e1 re coil l=0.3\n")
+    monkeypatch.setattr(size, "CIRCUIT", circuit)
+    assert size.main(["--beta", "100", "--rs", "50", "--f", "2.45e9"]) == 2
+    assert capsys.readouterr().err.startswith("make size: LS = 0.3 in ganmatch.sp is outside")

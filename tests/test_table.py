@@ -236,6 +236,27 @@ def test_other_table_cells(files):
     assert "schematic" not in [cell for row in rows.values() for cell in row]
 
 
+def test_slack_names_the_flow_library(files):
+    write_log(files / "run" / "spec" / "flow" / "tt",
+              "setup_slack_ns = 0.5200\nsetup_slack_slow_ns = 0.5200\nsetup_slack_fast_ns = 1.3100\n")
+    status, text = generate(files)
+    assert status == 0
+    assert table_rows(text)["flow_setup"][8] == "0.52 (slow)"
+
+
+def test_slack_without_a_flow_log_names_both_libraries(files):
+    status, text = generate(files)
+    assert status == 0
+    assert table_rows(text)["flow_setup"][8] == "0.52 (slow and fast)"
+
+
+def test_slack_not_in_the_flow_log_fails(files, capsys):
+    write_log(files / "run" / "spec" / "flow" / "tt", "setup_slack_slow_ns = 0.9\nsetup_slack_fast_ns = 1.3\n")
+    status, _ = generate(files)
+    assert status == 1
+    assert "no library in the flow log" in capsys.readouterr().err
+
+
 def test_a_row_without_values_reads_not_run(files):
     status, text = generate(files)
     assert status == 0

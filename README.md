@@ -13,7 +13,7 @@ transistor sends its current to the analog test pin.
  VDDA ─┬───────────────┬──────────────────────────────┬──── Ld ‖ Ct ‖ Rq ──┬── Cout ── RFOUT
        │               │                              │                    │
    ptat_ref ──vbp──► trim_dac ──Idac──► bias_mirror   │  Q2 cascode (Vcas)◄┘
-   (ΔVBE/R, start-up)   ▲ t[4:0]          Qref, VB     │  Q1, 50 units, Cex
+   (ΔVBE/R, start-up)   ▲ t[4:0]          Qref, VB     │  Q1, 100 units, Cex
                         │                 │ Rfeed ─────┼──► base ◄── Lg ◄── Cin ◄─┬── RFIN
                         │                 │            │  emitter ── Ls ── Re ‖ Cbyp   │
  SCLK SDI LOAD RSTN ─► ctrl (VDDD) ─► buffers, level shifters                Lsh + Rsh to VSS
@@ -63,12 +63,15 @@ release run; their sources are named in the row.
 
 The trimmed codes are 16 at tt, 25 at the slow corners and 8 at the fast
 corners. Beside the mu row, lna_sp prints mu over the points where abs(S21)
-exceeds 1 (1.011 to 1.015 over 1.1 to 5.2 GHz) and the greatest input
-reflection with the shunt coil lossless (0.916 to 0.928). The crossings of the
-specification's ranges are in `doc/crossings.rst` (`make crossings`, outside
-CI), where every figure is met. Rows not met and parts not yet built would be
-listed in `signoff/pending`, which is empty. After `make test` the table of
-every row is in `build/signoff/ganmatch/spec/table.md`.
+exceeds 1 (1.012 to 1.015 over 1.06 to 5.17 GHz) and the greatest input
+reflection with the shunt coil lossless (0.916 to 0.928). These two come from
+lna_sp at the five corners rerun on the release commit d294f71 (extracted
+core), because the release run's bench logs are not in the repository. The
+rerun gives the release run's NF, S21 and S11 at every corner. The
+crossings of the specification's ranges are in `doc/crossings.rst` (`make
+crossings`, outside CI), where every figure is met. Rows not met and parts not
+yet built would be listed in `signoff/pending`, which is empty. After `make
+test` the table of every row is in `build/signoff/ganmatch/spec/table.md`.
 
 CI (`.ci/run` on a clean clone of 84f0930, empty HOME, 8 cores) took 1210 s:
 pytest 348 passed, `signoff/core.toml` 28 s, `signoff/ganmatch.toml` 1168 s
@@ -81,19 +84,26 @@ rerun after that, gave the same figures; the CI run above covers the rest.
 ## Known limits
 
 - The locked mu row sits at 1.0001 at 0.1 GHz at every corner, where the output
-  is a nearly lossless coil. Over the band with gain mu is at least 1.011.
+  is a nearly lossless coil. Over the band with gain mu is at least 1.012
+  (lna_sp rerun on d294f71, see above).
 - The stretch IIP3 reads -12.41 dBm at tt (extracted, release run), 0.4 dB
   short of -12 dBm.
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
-  below the npn13G2 model's 0.65 V. Bringing it into range would take about ten
+  below the npn13G2 model's 0.65 V (DC operating point of the whole circuit at
+  fast_hot and code 8 on 6c2477c, reference as schematic; datasheet,
+  Integration, Supply currents). Bringing it into range would take about ten
   times the reference's current. A schematic case with the pair at four times
   the density (`make case CASE=ptat_dense BENCH=trim CORNER=fast_hot`) moved the
   trimmed current at fast_hot from 1.09% to 0.43%.
 - b1 carries 76 fF and e1 88 fF to ground from the drawn arrays, so Lg was
-  retuned from 3.9 to 3.6 nH for the extraction.
-- With VDDA off, a tester that holds ATEST at 1.5 V drives 4.6 to 5.9 mA into
-  the pin through the path gate and the PMOS junctions to VDDA (supply-order
-  bench, `doc/crossings.rst`). ATEST must be forced only once VDDA is up.
+  retuned from 3.9 to 3.6 nH for the extraction (the core's extraction that
+  every signoff run makes, 76.2 and 88.0 fF to VSS, read again on 6c2477c).
+- With VDDA off, a tester that holds ATEST at 1.5 V drives 5.2 to 6.6 mA into
+  the pin through its ESD diode and the path gate to VDDA (supply-order bench
+  at the five corners and the seven crossings, `signoff sim
+  crossings/crossings.toml supplies`, on 6c2477c, extracted core). Before the
+  diode the same bench read 4.6 to 5.9 mA (`make crossings`, Corner
+  crossings, Findings). ATEST must be forced only once VDDA is up.
 - A reset closes the dump switch at once, without the dead time of a mode
   change, so a tester resets only with the register in a dump mode.
 - The Verilog-A model reads the noise figure 0.07 to 0.23 dB below the
