@@ -111,7 +111,7 @@ echo "corner at $corner_temp C, VDDA $corner_vdd V, VDDD $corner_vddd V"
 * halvings find the highest code whose 50 times the pin current stays at or
 * below the target, then the nearer of it and the next code is kept. The target
 * is make size's current at 27 C for this circuit.
-set target = 5.0357e-3
+set target = 5.0431e-3
 alter @vpath[dc] = $corner_vddd
 alter @vdump[dc] = $corner_vddd
 alter @vvdda[dc] = 1.8

@@ -32,7 +32,7 @@ xcin rfin g1 cap_cmim w=75u l=75u ; 8.4 pF, under 8 ohm at 2.45 GHz
 * resistor, because the damped bypass below leaves Q1 no negative input resistance.
 xlsh rfin vssrf coil l=15n
 xlg g1 b1 coil l=5.4n ; tunes out Q1's 0.8 pF and the reactance that Rbyp adds
-xls e1 ed coil l=0.35n ; with VSSRF's pads, Re(Zin) near 50 ohm on the mount
+xls e1 ed coil l=0.3n ; with VSSRF's pads, Re(Zin) near 50 ohm on the mount
 
 * EMITTER BYPASS
 * 21 plates of 8.4 pF beside Ls, outside the drawn core, in series with 3 ohm.

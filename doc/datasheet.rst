@@ -20,25 +20,32 @@ Design
      ptat_ref ──vbp──► trim_dac ──Idac──► bias_mirror   │  Q2 cascode (Vcas)◄┘
      (ΔVBE/R, start-up)   ▲ t[4:0]          Qref, VB     │  Q1, 100 units, Cex
                           │                 │ Rfeed ─────┼──► base ◄── Lg ◄── Cin ◄─┬── RFIN
-                          │                 │            │  emitter ── Ls ── Re ‖ Cbyp   │
-   SCLK SDI LOAD RSTN ─► ctrl (VDDD) ─► buffers, level shifters                Lsh + Rsh to VSS
+                          │                 │            │  emitter ─ Ls ─ Re, Rbyp·Cbyp │
+   SCLK SDI LOAD RSTN ─► ctrl (VDDD) ─► buffers, level shifters                Lsh to VSSRF
                                             │       50·Rfeed ──► Q3 replica + Q4 cascode (Vcas_t)
                                             └──► test_mux: Q4 collector ─► ATEST, or ─► VDDA
 
 - Q1 is 100 npn13G2 units of Nx = 1 at about 50 uA each, so rb is about 1 ohm
   (0.95 ohm at tt in the model bench of the release run).
-  Cex (97 fF) tops up its base-emitter capacitance, Lg (3.6 nH) and Ls
-  (0.3 nH) set the input match, and a damped 15 nH shunt coil at RFIN keeps the
-  stage stable below the band.
+  Cex (97 fF) tops up its base-emitter capacitance, and Lg (5.4 nH) and Ls
+  (0.3 nH on the die, with 0.08 to 0.24 nH of VSSRF bonds on the mount) set
+  the input match. A 15 nH shunt coil grounds RFIN for its ESD diodes.
 - Re (60 ohm, a 4-by-4 group) degenerates Q1 by about 11 VT at DC and is
-  bypassed by 59 pF. The replica Q3 (2 units) and the reference transistor Qref
+  bypassed by 177 pF in series with 3 ohm. The resistor makes the emitter lossy
+  below the Ls-Cbyp resonance, where a capacitive emitter would give Q1 a
+  negative input resistance, so the stage is stable with the shunt coil
+  lossless. The replica Q3 (2 units) and the reference transistor Qref
   (4 units) carry 50 and 25 times Re and Rfeed, so the three share one current
   density and one base-current drop.
 - The trim DAC gives Idac = Iu (48 + code), and the bias mirror sets Q1's
   current to 25 Idac. Iu is proportional to absolute temperature, so after one
   trim at 27 C the collector current follows Ic(T) = Ic(27 C) T / 300.15 K.
 - The output tank (Ld 1 nH, Ct 3.4 pF, Rq 252 ohm) has a loaded Q of about 3.2,
-  and Cout with Ct matches it to 50 ohm.
+  and Cout with Ct matches it to 50 ohm. Its RF current returns through the
+  VDDA pads, because the block's decoupling (34 pF) sits behind 30 ohm.
+- The input loop returns on its own ground VSSRF (Cbyp, the shunt coil and
+  RFIN's diode to ground), and everything else on VSS, so no inductance on
+  the die is common to the input and the output.
 - The core (Q1 to Q4, the DAC and the mirror) is drawn (306 by 197 um). The
   coils, Cin, Cbyp and the tank stay outside it.
 
@@ -54,8 +61,8 @@ Ports
      - Function
    * - RFIN, RFOUT
      -
-     - 50 ohm RF ports, AC coupled by MIM. RFIN has a DC path to VSS through
-       the shunt coil.
+     - 50 ohm RF ports, AC coupled by MIM, with the kit's ESD diode pair.
+       RFIN has a DC path to VSSRF through the shunt coil.
    * - VDDA
      - 1.71 to 1.89 V
      - analog supply
@@ -64,7 +71,11 @@ Ports
      - logic supply
    * - VSS
      -
-     - common ground and substrate
+     - substrate, and every return but the input loop's
+   * - VSSRF
+     -
+     - return of the input loop: Cbyp, the shunt coil and RFIN's diode to
+       ground
    * - ATEST
      - VDDA
      - test pin, forced by the tester at 1.4 to 1.6 V, sinks Ic/50 in mode 01
@@ -343,8 +354,8 @@ Pins
    * - RFIN
      - RF input
      - VDDA, returns on VSSRF
-     - 50 ohm, AC coupled by Cin. The shunt coil (15 nH and 30 ohm) holds
-       the pin at VSSRF, so no DC is applied to it.
+     - 50 ohm, AC coupled by Cin. The shunt coil (15 nH) holds the pin at
+       VSSRF, so no DC is applied to it.
      - 1
    * - RFOUT
      - RF output
@@ -355,23 +366,23 @@ Pins
      - supply
      - analog
      - 1.71 to 1.89 V
-     - see Reference mount
+     - 2, see Reference mount
    * - VDDD
      - supply
      - logic
      - 1.08 to 1.32 V
-     - see Reference mount
+     - 1, see Reference mount
    * - VSS
      - ground
      -
      - substrate and every return but the input loop's
-     - see Reference mount
+     - 3, see Reference mount
    * - VSSRF
      - ground
      -
      - return of Cbyp, the shunt coil and RFIN's diode to ground, within
        0.3 V of VSS
-     - see Reference mount
+     - 4, see Reference mount
    * - ATEST
      - analog, forced by the tester
      - VDDA
@@ -641,8 +652,57 @@ mode change counts SCLK cycles and has been checked at 100 ns only.
 Reference mount
 ~~~~~~~~~~~~~~~
 
-Not written yet: it will give the package, bond wires and board, and the pad
-counts of VDDA, VDDD, VSS and VSSRF.
+The RF figures of the mount rows hold on this mount, which the ``mount`` bench
+(``benches/mount.sp``) builds around the block:
+
+- Every ground and supply pad reaches the board through its own bondwire of
+  0.25 to 0.75 nH (0.5 nH nominal) and 50 mohm, and neighbouring bonds couple
+  by k = 0.3. Every pad has 80 fF to the substrate.
+- The pads lie along one edge in this order: VSSRF, VSSRF, RFIN, VSSRF,
+  VSSRF, VDDD, SCLK, SDI, LOAD, RSTN, SDO, ATEST, VDDA, VDDA, VSS, RFOUT,
+  VSS, VSS. The bonds of RFIN and RFOUT belong to the board's match, so the
+  bench puts its 50 ohm source and load at the RF pads, returning through the
+  board's ground.
+- The board decouples VDDA and VDDD at their bonds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 46 30
+
+   * - Port
+     - Pads
+     - Loops it returns
+     - Effective bond inductance
+   * - VSSRF
+     - 4
+     - Q1's emitter through Cbyp, the shunt coil, RFIN's diode to ground
+     - 0.325 of one bond (two coupled pairs): 0.08 to 0.24 nH, counted in Ls
+   * - VSS
+     - 3
+     - substrate, Re's DC current, the bias, Q2's base bypass, the level
+       shifters, logic buffers and the damped decoupling
+     - 0.39 of one bond (a pair and one)
+   * - VDDA
+     - 2
+     - supply, and the output tank's RF current
+     - 0.65 of one bond
+   * - VDDD
+     - 1
+     - logic supply
+     - one bond
+
+The output tank's RF current returns through the VDDA pads. The block's own
+decoupling is damped by 30 ohm for that reason, so that VSS, which holds Q2's
+base, carries no RF. The chip should not place undamped decoupling between
+VDDA and VSS beside the block. With it (the planted fault
+``decoupling_undamped``) the mount bench reads mu -0.95 at tt.
+
+Each corner of the mount bench makes one code search as the tester does, then
+runs every case in the same deck: bonds at 0.25 and 0.75 nH for NF, S21 and
+S11, bonds at 0 and 1 nH for mu over 0.1 to 20 GHz, and three kicks of 50 fC
+into VSSRF at the nominal mount with the RF ports open, shorted and on 1 nH.
+A kick's figure is the swing from 6 to 8 ns after it over the swing in its
+first 2 ns, the larger of the tank voltage's and the base's.
 
 Known limits
 ------------

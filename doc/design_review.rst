@@ -216,6 +216,130 @@ schematic.
        four times the density, schematic) moved the trim at fast_hot from
        1.09% to 0.43%.
 
+Cases from the review of the release and of the mount plan
+------------------------------------------------------------
+
+The release was mounted as an integrator would mount it, and the plan for the
+mount was reviewed by hand. Figures marked "mount" come from the ``mount``
+bench (``benches/mount.sp``), the rest from the bench named in the row, each
+with ``signoff sim`` at one corner on the extracted core unless the row says
+schematic. The figures over all five corners are those of the CI run named in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Every return shared VSS: with 0.1 nH on VSS alone, S11 -6.9 dB, S21
+       12.3 dB and mu -1.98 at 2.73 GHz.
+     - blocker
+     - The input loop (Cbyp, the shunt coil, RFIN's ESD diode) returns on
+       VSSRF, four pads in two coupled pairs. The decoupling sits behind 30
+       ohm, so the tank's RF current returns through the VDDA pads and VSS
+       carries none. Ls is 0.3 nH on the die, with 0.08 to 0.24 nH of VSSRF
+       bonds in series on the mount.
+     - Rows ``mount_nf``, ``mount_s21``, ``mount_s11`` and
+       ``mount_s11_stretch`` at every corner, bonds at 0.25 and 0.75 nH. The
+       planted fault ``decoupling_undamped`` is caught by
+       ``mount_stability`` (mu -0.95 at tt, schematic). The strap from VSSRF
+       to VSS (``vssrf_strap``) is not caught and is a listed miss in
+       ``signoff/pending``.
+   * - M2
+     - Below the Ls-Cbyp resonance Q1's input resistance was negative
+       (-147 ohm at 0.25 GHz with the shunt coil removed, tt), and only the
+       shunt coil's damping held mu above 1.
+     - major
+     - 21 Cbyp plates (177 pF) in series with 3 ohm of rppd. Lg 5.4 nH retuned and
+       Ls 0.3 nH kept; the shunt coil lost its 30 ohm.
+     - ``gamma_in_max`` of ``lna_sp`` (shunt coil lossless) reads 0.9996 at
+       tt; rows ``mount_stability`` (mu over 0.1 to 20 GHz, bonds at 0 and 1
+       nH) and ``mount_kick`` (a 50 fC kick into VSSRF with the RF ports
+       open, shorted and on 1 nH; tt 0.0049, slow_hot 0.027, fast_cold
+       0.013).
+   * - M3
+     - No ESD at any pad.
+     - major
+     - The kit's diodevdd_2kv and diodevss_2kv at RFIN, RFOUT and ATEST, and
+       an anti-parallel pair of diodevss_2kv from VSSRF to VSS. The rail
+       clamp is the chip's.
+     - Every bench includes them through ``circuits/ganmatch.sp``. Their cost
+       at tt (``make case CASE=no_esd BENCH=lna_sp CORNER=tt`` against
+       ``lna_sp --schematic``): NF 1.397 dB without, 1.379 dB with; S21
+       18.16 and 18.13 dB; S11 -18.7 and -17.3 dB. ATEST with VDDA off: 5.2 to 6.6 mA (supply-order
+       bench, datasheet Integration).
+   * - N1
+     - ``make size`` accepted out-of-range and unknown values, or ended in a
+       traceback.
+     - major
+     - BETA 10 to 1000, RS 10 to 200 ohm, F 0.1 to 20 GHz and LS 0.01 to 5
+       nH are checked; an unknown variable is refused; each refusal exits 2
+       with a ``make size:`` message.
+     - ``tests/cases/make_size.toml`` and ``tests/test_make.py``, one case
+       each.
+   * - N2
+     - Trim with mismatch was judged only at tt and the slow corners, while
+       fast_cold reached 3.81% (sigma 0.94%).
+     - major
+     - The locked ``trim_mismatch`` row runs its 20 samples at every corner,
+       and ``trim_sigma`` follows it.
+     - Rows ``trim_mismatch`` and ``trim_sigma`` at all five corners.
+   * - N3
+     - The testmode bench forced ATEST before VDDA was up (4.39 mA into the
+       pin at 0 s), and the whole bench held it at 1.5 V from 0 s.
+     - minor
+     - The tester's relay closes only after VDDA has passed 1.71 V, in both
+       benches.
+     - ``testmode`` prints ``pin_unpowered_ua`` (0.000 uA at tt) and its
+       figures are unchanged to five decimals; ``whole`` at tt gives 17.23 dB
+       and 5.53 mA.
+   * - N4
+     - Long runs printed nothing, and trim and testmode did not say what they
+       ran.
+     - minor
+     - The make targets print a line before each corner; trim says that the
+       search runs at 27 C and 1.80 V from the reset code, and what its two
+       error figures mean; testmode prints the pin current, Ic and each frame
+       it loaded.
+     - ``tests/test_make.py``, ``tests/test_trim.py`` and
+       ``tests/test_testmode.py``.
+   * - N5
+     - Documents disagreed or named no run.
+     - minor
+     - The README diagram says 100 units, the slack label follows the flow's
+       corner, and each figure names its run. The flow rows' own texts are in
+       the locked limits and are left as they are.
+     - ``tests/test_table.py`` for the slack label.
+   * - N6
+     - An integrator could not place the block.
+     - major
+     - The datasheet's Integration section: pins, levels and pads, the
+       reference mount, ESD and the rail clamp, absolute maximum ratings,
+       supply currents per mode, power-up and register timing.
+     - The runs named in that section.
+   * - P1
+     - One VSSRF bond is larger and less certain than the whole Ls.
+     - major
+     - Four VSSRF pads in two coupled pairs, 0.325 times one bond, counted in
+       Ls.
+     - Rows ``mount_s11`` and ``mount_s21`` at 0.25 and 0.75 nH at every
+       corner.
+   * - P5
+     - CI was already over its budget.
+     - major
+     - The mount cases of a corner run in one deck after one code search,
+       with short kicks.
+     - The times that ``.ci/run`` prints for each configuration (README).
+
+The layout finding of the release review is fixed as well: the DAC's array
+has a full ring of dummy units (41 dummies) and every resistor row ends in a
+dummy segment at each end, all in the schematic and matched by LVS.
+
 The bias loop (the DAC into vb, Qref through Rref, Cdec on vb) shows no
 peaking on the extracted core at tt, slow_hot and fast_cold: the ``bias_loop``
 row of ``signoff/core.toml`` reads 0 dB.

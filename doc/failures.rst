@@ -188,3 +188,56 @@ CI over its 30 minutes
   ramp) and a 1 us step stopped the 1 ms ramp at fast_hot under the start-up
   fault with "timestep too small" in the reference pair, which sits near zero
   current there.
+
+Shared ground on the mount
+  Symptom: with 0.1 nH in series with VSS alone, S11 rose to -6.9 dB, S21 fell
+  to 12.3 dB and mu reached -1.98 at 2.73 GHz (tt, code 16); 0.2 nH put abs(S11)
+  above 1 in band. Cause: the shunt coil, Cbyp, the decoupling and the tank's
+  de-Q resistor all returned to VSS, so the load current came back from the
+  board through the input loop's bond. Fix: the input loop (Cbyp, the shunt
+  coil, RFIN's ESD diode) has its own port VSSRF on four pads, Ls counts their
+  bonds, and the mount bench holds the RF rows with every pad on its bond.
+
+Supply bonds in the feedback path
+  Symptom: with VSSRF on its own pads, the first mount runs (tt, every bond at
+  0.5 nH) read mu -0.89 at 1.3 GHz, and with the supply resonance damped, mu
+  0.94 near 3.5 GHz on 1 nH bonds. Bonds on VSS alone, or on VDDA alone, left
+  mu at 1. Cause: the undamped decoupling resonated with the VDDA and VSS bonds
+  near 1.3 GHz. Once damped, the tank's RF current still returned through the
+  decoupling into VSS, and VSS also holds Q2's base bypass, so Q2's base and
+  Q1's collector moved with the output current, and Q1's collector-base
+  capacitance fed that to the input. Moving Q2's bypass to VSSRF instead made
+  Q2 unstable near 11 GHz, with bond inductance in its base loop. Fix: the
+  decoupling sits behind 30 ohm, so the tank's current returns through the
+  VDDA pads, and VSS carries no RF. The undamped decoupling is kept as the
+  planted fault ``decoupling_undamped``.
+
+Negative input resistance below the band
+  Symptom: with the shunt coil removed, Q1's input resistance read -147 ohm at
+  0.25 GHz and stayed negative from 0.2 to 0.95 GHz (tt, ideal ground), and
+  the shunt coil's 30 ohm alone held mu above 1. Cause: below the Ls-Cbyp
+  resonance the emitter looks capacitive, and with Q1's current gain that is a
+  negative resistance at the base. Fix: Cbyp grew from 7 to 21 plates (177
+  pF), so the resonance sits lower, and 3 ohm in series with the bank makes
+  the emitter lossy where beta is still partly real. With 59 pF it took 10
+  ohm, at about 0.5 dB of NF. The shunt coil lost its damping resistor, and
+  Lg went from 3.6 to 5.4 nH for the reactance that the bypass resistor adds.
+  Ls stays 0.3 nH, because the VSSRF bonds add 0.08 to 0.24 nH on the mount
+  (0.35 nH read S11 -9.8 dB at fast_cold with 0.75 nH bonds).
+
+Mount deck's first run
+  Symptom: the first run of the mount deck stopped with "miss_low equals
+  what?" and wrote files named forward_ and kick_. Cause: a vector made by let
+  belongs to the plot of the last analysis, so the target was gone after the
+  first op, and ngspice reads $case.txt as one variable named case.txt.
+  Fix: the target is a variable (set), and the files take no extension.
+
+Strap between the grounds not caught
+  Symptom: the planted slip that joins VSSRF to VSS on the die leaves every
+  mount row met (tt: mu 1.00007, S11 -13.3 dB, kick ratio 0.020; fast_cold:
+  S11 -8.80 dB against -9.80 dB without it). Cause: with the decoupling
+  damped, the tank's RF current returns through the VDDA pads, so little RF
+  current crosses the strap. Fix: none in the design, which would have to be
+  made worse to show it. The strap stays a planted fault and a listed miss,
+  and the undamped decoupling is planted as well, which the mount bench
+  catches (mu -0.95 and kick ratio 0.19 at tt).

@@ -62,3 +62,12 @@ def tone_pwl(start, stop, frequencies, amplitude):
 
 def tester(vddd):
     return Tester(vddd=vddd)
+
+
+def relay_lines(pin, force_node, connect, edge):
+    """The tester's relay from its force resistor to the pin, as a conductance
+    swept in decades from 1 pS to 10 S over edge, starting at connect."""
+    if not (connect > 0 and edge > 0):
+        raise ValueError(f"relay at {connect!r} s over {edge!r} s")
+    return [f"vconnect connect 0 pwl(0 0 {connect:.9g} 0 {connect + edge:.9g} 1)",
+            f"bconnect {force_node} {pin} i = v({force_node}, {pin}) * pow(10, 13 * v(connect) - 12)"]

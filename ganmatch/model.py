@@ -17,7 +17,9 @@ Q2_UNITS = 6
 
 # Q1's and Q2's small-signal figures that the op prints for one unit
 UNIT_FIGURES = ("ic", "ib", "gm", "vbe", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp", "gx")
-CARD_FIGURES = ("rbx", "re", "rbp", "xrb", "xre")
+# The overlap capacitances cbeo and cbco are fixed in the card, and the op's cbe and
+# cbc leave them out, so they are read with showmod.
+CARD_FIGURES = ("rbx", "re", "rbp", "xrb", "xre", "cbeo", "cbco")
 
 # core nets as the model's nodes; every other net counts as ground
 MODEL_NODES = {"b1": "b", "e1": "e", "xlna_casc": "c", "c2": "c2", "ed": "ed"}
@@ -25,8 +27,10 @@ WIRE_PARAMETERS = {("b",): "cw_b", ("b", "e"): "cw_be", ("b", "c"): "cw_bc", ("e
                    ("ed",): "cw_ed", ("c",): "cw_c", ("c2",): "cw_c2"}
 
 # the kit's passives of the circuit, by instance, with their count
-CAPACITORS = {"cin": ("xcin", 1), "cex": ("xcex", 1), "cbyp": ("xcbyp_1", 7), "ct": ("xct", 1), "cout": ("xcout", 1)}
-RESISTORS = {"rsh": "xrsh", "rq": "xrq"}
+CAPACITORS = {"cin": ("xcin", 1), "cex": ("xcex", 1), "cbyp": ("xcbyp_01", 21), "ct": ("xct", 1), "cout": ("xcout", 1)}
+RESISTORS = {"rbyp": "xrbyp", "rq": "xrq"}
+# the ESD diodes at each RF pad, by the pad's net; the model holds their capacitance
+ESD = {"c_esd_in": ("rfin", ("xesd_in_p", "xesd_in_n")), "c_esd_out": ("rfout", ("xesd_out_p", "xesd_out_n"))}
 COILS = {"lsh": "xlsh", "lg": "xlg", "ls": "xls", "ld": "xld"}
 WIRES = {"cw_in": "cwrfin", "cw_out": "cwrfout", "cw_ed": "cwed", "rwed": "rwed"}
 
@@ -69,7 +73,9 @@ def circuit_passives(text):
     """The kit passives, coils and estimated wires of the circuit that the model
     holds, as the instance lines that simulate them and the plain values."""
     found = instances(text)
-    missing = [name for name in [*(n for n, _ in CAPACITORS.values()), *RESISTORS.values(), *COILS.values(), *WIRES.values()]
+    diodes = [name for _, names in ESD.values() for name in names]
+    missing = [name for name in [*(n for n, _ in CAPACITORS.values()), *RESISTORS.values(), *diodes,
+                                 *COILS.values(), *WIRES.values()]
                if name not in found]
     if missing:
         raise ModelError(f"the circuit has no {', '.join(missing)}")
@@ -78,12 +84,20 @@ def circuit_passives(text):
         words = found[name]
         if words[3].lower() != "cap_cmim":
             raise ModelError(f"{name} is a {words[3]}, not cap_cmim")
-        kit[key] = (f"x{key} a_{key} 0 cap_cmim {' '.join(words[4:])}", count)
+        kit[key] = ([f"x{key} a_{key} 0 cap_cmim {' '.join(words[4:])}"], count)
     for key, name in RESISTORS.items():
         words = found[name]
         if words[4].lower() != "rppd":
             raise ModelError(f"{name} is a {words[4]}, not rppd")
-        kit[key] = (f"x{key} a_{key} 0 0 rppd {' '.join(words[5:])}", 1)
+        kit[key] = ([f"x{key} a_{key} 0 0 rppd {' '.join(words[5:])}"], 1)
+    for key, (pad, names) in ESD.items():
+        lines = []
+        for index, name in enumerate(names):
+            words = found[name]
+            if len(words) < 5 or words[2].lower() != pad or not words[4].lower().startswith("diode"):
+                raise ModelError(f"{name} is no ESD diode on {pad}: {' '.join(words)}")
+            lines.append(f"x{key}_{index} esd_supply a_{key} 0 {' '.join(words[4:])}")
+        kit[key] = (lines, 1)
     values = {key: parameter(found[name], "l") for key, name in COILS.items()}
     for key, name in WIRES.items():
         values[key] = spice_number(found[name][3])
@@ -166,10 +180,11 @@ def card(text):
 
 
 def passive_deck(corner, kit):
-    body = []
-    for key, (line, _) in kit.items():
+    # The ESD diodes sit between the supply and the pads, which rest at 0 V.
+    body = [f"vesd_supply esd_supply 0 dc {corner['vdd']:g}"]
+    for key, (lines, _) in kit.items():
         level = "dc 1" if key.startswith("r") else "dc 0 ac 1"
-        body += [f"v{key} a_{key} 0 {level}", line]
+        body += [f"v{key} a_{key} 0 {level}", *lines]
     control = ["op"] + [f"let {key} = 1/abs(i(v{key}))" for key in kit if key.startswith("r")]
     control += [f"print {' '.join(key for key in kit if key.startswith('r'))}",
                 f"ac lin 1 {design.FREQUENCY:g} {design.FREQUENCY:g}"]
@@ -223,6 +238,12 @@ def parameters(values, card_values, passives, plain, wires, temp_c, vdd, slope, 
     for name, figures in (("Q1", q1), ("Q2", q2)):
         if not figures["ic"] > 0 or not figures["gm"] > 0 or not figures["gx"] > 0:
             raise ModelError(f"{name} is off at the corner: ic {figures['ic']!r} A, gm {figures['gm']!r} S")
+    missing = [key for key in (*CAPACITORS, *RESISTORS, *ESD) if key not in passives]
+    if missing:
+        raise ModelError(f"the passive run gave no {', '.join(missing)}")
+    for key, value in passives.items():
+        if not 0 < value < math.inf:
+            raise ModelError(f"the kit's {key} reads {value!r}")
     q1_cbe = q1["cbe"] + q1["cbex"]
     tf = (q1_cbe - values["q1_cbe_low"]) / (q1["gm"] - values["q1_gm_low"])
     nf = q1["ic"] / (q1["gm"] * vt)
@@ -238,6 +259,8 @@ def parameters(values, card_values, passives, plain, wires, temp_c, vdd, slope, 
         "tf": tf,
         "cje": (q1_cbe - tf * q1["gm"]) * units,
         "cbc": (q1["cbc"] + q1["cbcx"]) * units,
+        "cbeo": card_values["cbeo"] * units,
+        "cbco": card_values["cbco"] * units,
         "cbep": q1["cbep"] * units,
         "ccs": q1["cbcp"] * units,
         "rbp": card_values["rbp"] * ratio ** card_values["xrb"] / units,
@@ -249,8 +272,8 @@ def parameters(values, card_values, passives, plain, wires, temp_c, vdd, slope, 
         "beta2": q2["ic"] / q2["ib"],
         "rb2": (card_values["rbx"] * ratio ** card_values["xrb"] + 1 / q2["gx"]) / Q2_UNITS,
         "re2": card_values["re"] * ratio ** card_values["xre"] / Q2_UNITS,
-        "cbe2": (q2["cbe"] + q2["cbex"]) * Q2_UNITS,
-        "cbc2": (q2["cbc"] + q2["cbcx"] + q2["cbep"]) * Q2_UNITS,
+        "cbe2": (q2["cbe"] + q2["cbex"] + card_values["cbeo"]) * Q2_UNITS,
+        "cbc2": (q2["cbc"] + q2["cbcx"] + q2["cbep"] + card_values["cbco"]) * Q2_UNITS,
         "ccs2": q2["cbcp"] * Q2_UNITS,
         "vcas_dc": values["v_vcas"],
         "vdda": vdd,
@@ -261,8 +284,10 @@ def parameters(values, card_values, passives, plain, wires, temp_c, vdd, slope, 
         "cbyp": passives["cbyp"] * CAPACITORS["cbyp"][1],
         "ct": passives["ct"],
         "cout": passives["cout"],
-        "rsh": passives["rsh"],
+        "rbyp": passives["rbyp"],
         "rq": passives["rq"],
+        "c_esd_in": passives["c_esd_in"],
+        "c_esd_out": passives["c_esd_out"],
     }
     result.update(plain)
     result["cw_ed"] = plain["cw_ed"] + wires.pop("cw_ed")

@@ -14,6 +14,8 @@ TONE_LEAD = 40e-9
 TONE_DBM = -40.0
 SETTLE = 4e-6
 IDD_SPAN = 500e-9
+RELAY_CONNECT = 1.2e-6  # after the 1 us supply ramp
+RELAY_EDGE = 0.2e-6
 PINS = ["trim0", "trim1", "trim2", "trim3", "trim4", "path_en", "dump_n"]
 
 
@@ -54,8 +56,11 @@ def main():
         f"rload rfout 0 {design.SOURCE_OHM:g}",
         "",
         "* TESTER ON ATEST, idle",
+        "* its relay closes only once the supplies are up",
         f"vforce force 0 {design.ATEST_TRIM_V}",
-        f"rforce force atest {design.ATEST_SERIES_OHM:g}",
+        f"rforce force pin {design.ATEST_SERIES_OHM:g}",
+        *logicbench.relay_lines("atest", "pin", RELAY_CONNECT, RELAY_EDGE),
+        "cboard atest 0 5p",
         "",
         "xdut rfin rfout atest vdda vddd 0 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch",
     ]

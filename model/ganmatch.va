@@ -6,8 +6,8 @@
 module ganmatch_lna(rfin, rfout, gnd);
   inout rfin, rfout, gnd;
   electrical rfin, rfout, gnd;
-  electrical g1, lg_mid, b1, bi, ei, e1, ls_mid, ed, ed_byp;
-  electrical bp, casc, b2, e2, c2, ld_mid, shunt, lsh_mid, vdd, vb, vcas;
+  electrical g1, lg_mid, b1, bi, ei, e1, ls_mid, ed, ed_rt, ed_byp;
+  electrical bp, casc, b2, e2, c2, ld_mid, lsh_mid, vdd, vb, vcas;
 
   // BIAS AGAINST CODE
   parameter real code = 16 from [0:31];
@@ -22,6 +22,8 @@ module ganmatch_lna(rfin, rfout, gnd);
   parameter real tf = 0.2e-12 from [0:inf);        // transit time, diffusion charge tf*Ic
   parameter real cje = 0.2e-12 from [0:inf);       // depletion part of Cbe
   parameter real cbc = 0.1e-12 from [0:inf);
+  parameter real cbeo = 20e-15 from [0:inf);       // base-emitter overlap, fixed
+  parameter real cbco = 60e-15 from [0:inf);       // base-collector overlap, fixed
   parameter real cbep = 0.1e-12 from [0:inf);      // parasitic pnp, base to its own base
   parameter real ccs = 0.1e-12 from [0:inf);
   parameter real rbp = 0.2 from (0:inf);           // parasitic pnp's base, to the collector
@@ -46,11 +48,11 @@ module ganmatch_lna(rfin, rfout, gnd);
   // PASSIVES
   parameter real cin = 8.4e-12 from (0:inf);
   parameter real lsh = 15e-9 from (0:inf);
-  parameter real rsh = 30 from (0:inf);
-  parameter real lg = 3.6e-9 from (0:inf);
+  parameter real lg = 5.4e-9 from (0:inf);
   parameter real cex = 0.6e-12 from [0:inf);
   parameter real ls = 0.3e-9 from (0:inf);
-  parameter real cbyp = 59e-12 from (0:inf);
+  parameter real cbyp = 176e-12 from (0:inf);
+  parameter real rbyp = 3 from (0:inf);
   parameter real rwed = 0.05 from (0:inf);
   parameter real rdeg = 60 from (0:inf);
   parameter real rfeed = 5e3 from (0:inf);
@@ -60,6 +62,8 @@ module ganmatch_lna(rfin, rfout, gnd);
   parameter real cout = 1.26e-12 from (0:inf);
   parameter real qcoil = 15 from (0:inf);
   parameter real fcoil = 2.45e9 from (0:inf);      // the coils' loss is their value here
+  parameter real c_esd_in = 50e-15 from [0:inf);   // ESD pair at RFIN, both diodes
+  parameter real c_esd_out = 50e-15 from [0:inf);  // ESD pair at RFOUT
 
   // WIRING, ESTIMATED OR EXTRACTED
   parameter real cw_in = 15e-15 from [0:inf);
@@ -99,14 +103,12 @@ module ganmatch_lna(rfin, rfout, gnd);
     I(vb, b1) <+ white_noise(kt4 / rfeed, "rfeed");
 
     // INPUT NETWORK
-    // Cin in series, the damped shunt coil to ground, then Lg into the base.
-    I(rfin, gnd) <+ cw_in * ddt(V(rfin, gnd));
-    I(rfin, g1) <+ cin * ddt(V(rfin, g1));
+    // The ESD pair and the shunt coil to ground, Cin in series, then Lg into the base.
+    I(rfin, gnd) <+ (cw_in + c_esd_in) * ddt(V(rfin, gnd));
     V(rfin, lsh_mid) <+ lsh * ddt(I(rfin, lsh_mid));
-    I(lsh_mid, shunt) <+ V(lsh_mid, shunt) / rlsh;
-    I(lsh_mid, shunt) <+ white_noise(kt4 / rlsh, "lsh");
-    I(shunt, gnd) <+ V(shunt, gnd) / rsh;
-    I(shunt, gnd) <+ white_noise(kt4 / rsh, "rsh");
+    I(lsh_mid, gnd) <+ V(lsh_mid, gnd) / rlsh;
+    I(lsh_mid, gnd) <+ white_noise(kt4 / rlsh, "lsh");
+    I(rfin, g1) <+ cin * ddt(V(rfin, g1));
     V(g1, lg_mid) <+ lg * ddt(I(g1, lg_mid));
     I(lg_mid, b1) <+ V(lg_mid, b1) / rlg;
     I(lg_mid, b1) <+ white_noise(kt4 / rlg, "lg");
@@ -114,8 +116,8 @@ module ganmatch_lna(rfin, rfout, gnd);
     // Q1
     // Re(Zin) = gm Ls / (Cbe + Cex) = wT Ls comes out of these branches, and rb adds to it.
     I(b1, gnd) <+ cw_b * ddt(V(b1, gnd));
-    I(b1, e1) <+ (cex + cw_be) * ddt(V(b1, e1));
-    I(b1, casc) <+ cw_bc * ddt(V(b1, casc));
+    I(b1, e1) <+ (cex + cbeo + cw_be) * ddt(V(b1, e1));
+    I(b1, casc) <+ (cbco + cw_bc) * ddt(V(b1, casc));
     I(b1, bi) <+ V(b1, bi) / rb;
     I(b1, bi) <+ white_noise(kt4 / rb, "rb");
     ic = is * limexp(V(bi, ei) / (nf * vt));
@@ -134,7 +136,7 @@ module ganmatch_lna(rfin, rfout, gnd);
     I(ei, e1) <+ white_noise(kt4 / re, "re");
 
     // DEGENERATION
-    // Re carries the bias, Cbyp shorts it at RF, and Ls sets the real part.
+    // Re carries the bias, Rbyp and Cbyp bypass it at RF, and Ls sets the real part.
     I(e1, gnd) <+ cw_e * ddt(V(e1, gnd));
     V(e1, ls_mid) <+ ls * ddt(I(e1, ls_mid));
     I(ls_mid, ed) <+ V(ls_mid, ed) / rls;
@@ -142,7 +144,9 @@ module ganmatch_lna(rfin, rfout, gnd);
     I(ed, gnd) <+ cw_ed * ddt(V(ed, gnd));
     I(ed, gnd) <+ V(ed, gnd) / rdeg;
     I(ed, gnd) <+ white_noise(kt4 / rdeg, "re_bypassed");
-    I(ed, ed_byp) <+ V(ed, ed_byp) / rwed;
+    I(ed, ed_rt) <+ V(ed, ed_rt) / rwed;
+    I(ed_rt, ed_byp) <+ V(ed_rt, ed_byp) / rbyp;
+    I(ed_rt, ed_byp) <+ white_noise(kt4 / rbyp, "rbyp");
     I(ed_byp, gnd) <+ cbyp * ddt(V(ed_byp, gnd));
 
     // CASCODE Q2
@@ -173,6 +177,6 @@ module ganmatch_lna(rfin, rfout, gnd);
     I(c2, vdd) <+ V(c2, vdd) / rq;
     I(c2, vdd) <+ white_noise(kt4 / rq, "rq");
     I(c2, rfout) <+ cout * ddt(V(c2, rfout));
-    I(rfout, gnd) <+ cw_out * ddt(V(rfout, gnd));
+    I(rfout, gnd) <+ (cw_out + c_esd_out) * ddt(V(rfout, gnd));
   end
 endmodule

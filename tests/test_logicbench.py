@@ -25,3 +25,15 @@ def test_stage_fails_without_the_built_register(tmp_path, monkeypatch):
     monkeypatch.setattr(logicbench, "VVP", tmp_path / "ctrl.vvp")
     with pytest.raises(testbench.BenchError, match="make build"):
         logicbench.stage(tmp_path / "run")
+
+
+def test_relay_opens_until_connect():
+    lines = logicbench.relay_lines("atest", "pin", 1.2e-6, 0.2e-6)
+    assert lines[0] == "vconnect connect 0 pwl(0 0 1.2e-06 0 1.4e-06 1)"
+    assert lines[1].startswith("bconnect pin atest i = v(pin, atest)")
+
+
+@pytest.mark.parametrize("connect, edge", [(0, 1e-7), (1e-6, 0), (-1e-6, 1e-7)])
+def test_relay_without_a_time_fails(connect, edge):
+    with pytest.raises(ValueError):
+        logicbench.relay_lines("atest", "pin", connect, edge)

@@ -15,8 +15,8 @@ transistor sends its current to the analog test pin.
    ptat_ref ──vbp──► trim_dac ──Idac──► bias_mirror   │  Q2 cascode (Vcas)◄┘
    (ΔVBE/R, start-up)   ▲ t[4:0]          Qref, VB     │  Q1, 100 units, Cex
                         │                 │ Rfeed ─────┼──► base ◄── Lg ◄── Cin ◄─┬── RFIN
-                        │                 │            │  emitter ── Ls ── Re ‖ Cbyp   │
- SCLK SDI LOAD RSTN ─► ctrl (VDDD) ─► buffers, level shifters                Lsh + Rsh to VSS
+                        │                 │            │  emitter ─ Ls ─ Re, Rbyp·Cbyp │
+ SCLK SDI LOAD RSTN ─► ctrl (VDDD) ─► buffers, level shifters                Lsh to VSSRF
                                           │       50·Rfeed ──► Q3 replica + Q4 cascode (Vcas_t)
                                           └──► test_mux: Q4 collector ─► ATEST, or ─► VDDA
 ```
@@ -113,10 +113,11 @@ rerun after that, gave the same figures; the CI run above covers the rest.
 
 | Port | Supply | Function |
 |---|---|---|
-| RFIN, RFOUT | | 50 ohm RF ports, AC coupled by MIM; RFIN has a DC path to VSS through the shunt coil |
+| RFIN, RFOUT | | 50 ohm RF ports, AC coupled by MIM, each with the kit's ESD diode pair; RFIN has a DC path to VSSRF through the shunt coil |
 | VDDA | 1.71 to 1.89 V | analog supply |
 | VDDD | 1.08 to 1.32 V | logic supply |
-| VSS | | common ground and substrate |
+| VSS | | substrate and every return but the input loop's (3 pads) |
+| VSSRF | | input loop's return: Cbyp, the shunt coil, RFIN's diode to ground (4 pads, joined to VSS by an anti-parallel diode pair) |
 | ATEST | VDDA | test pin, forced by the tester at 1.4 to 1.6 V, sinks Ic/50 in mode 01 |
 | SCLK, SDI, LOAD, RSTN | VDDD | serial load, asynchronous reset (low) |
 | SDO | VDDD | serial readback |
@@ -151,9 +152,10 @@ OPEN means that every failure is on the pending list.
     make all     # builds the register for d_cosim, the model and the core, then simulates the whole circuit at tt
     make test    # pytest, then signoff run on each configuration in signoff/
 
-Other targets: `make size BETA=100 RS=50 F=2.45e9`, `make sim CORNER=slow`
+Other targets: `make size BETA=100 RS=50 F=2.45e9` (LS=0.3n optional), `make sim CORNER=slow`
 (lna_sp, `.sp` and `.noise` on the whole circuit), `make trim CORNER=fast`,
-`make testmode`, `make whole CORNER=tt`, `make startup CORNER=tt`, `make line
+`make testmode`, `make whole CORNER=tt`, `make startup CORNER=tt`, `make mount CORNER=tt` (the
+reference mount), `make line
 CORNER=fast_hot`, `make layout`, `make layout_png`, `make crossings`, `make
 sweeps` (the model over frequency, power, code and temperature, records in
 `doc/sweeps`), `make schematic_rf`, `make datasheet RUN_NAME=...` (the datasheet's tables and plots from a whole run and the
