@@ -148,51 +148,54 @@ set best_code = $&best
 echo "code = $best_code"
 
 * RF CASES
-* Every bond at 0.25 and 0.75 nH for the RF figures, at 0 and 1 nH for mu.
-* Each case rebuilds the circuit with its bonds, so the code and the corner
-* are set again after the reset.
-foreach case 025 075 000 100
-  if $case = 025
-    alterparam lbond = 0.25n
-  end
-  if $case = 075
-    alterparam lbond = 0.75n
-  end
-  if $case = 000
-    alterparam lbond = 1e-15
-  end
-  if $case = 100
-    alterparam lbond = 1n
-  end
-  reset
-  alter @vcode[dc] = $best_code
-  alter @vpath[dc] = 0
-  alter @vdump[dc] = 0
-  alter @vvdda[dc] = $corner_vdd
-  option temp = $corner_temp
-  op
-  ac lin 399 0.1e9 20e9
-  wrdata forward_$case v(rfin) v(rfout)
-  alter @vsrc[acmag] = 0
-  alter @vload[acmag] = 1
-  ac lin 399 0.1e9 20e9
-  wrdata reverse_$case v(rfin) v(rfout)
-  alter @vsrc[acmag] = 1
-  alter @vload[acmag] = 0
-  noise v(rfout) vsrc lin 1 2.45e9 2.45e9
-  wrdata noise_$case inoise_spectrum
-end
-
-* KICKS
-* At the nominal mount, with the 50 ohm ports opened. Each run starts from the
-* operating point, and the tank voltage and the base are kept.
-alterparam lbond = 0.5n
-reset
+* Every bond at 0.25 and 0.75 nH for NF, S21 and S11 over the band, then at 0
+* and 1 nH for mu over 0.1 to 20 GHz. Each analysis makes its own operating
+* point, which takes several seconds at the hot corners, so the band cases
+* drive the input alone: S21 and S11 need no reverse sweep.
 alter @vcode[dc] = $best_code
 alter @vpath[dc] = 0
 alter @vdump[dc] = 0
 alter @vvdda[dc] = $corner_vdd
 option temp = $corner_temp
+foreach case 025 075
+  if $case = 025
+    set bond = 0.25n
+  else
+    set bond = 0.75n
+  end
+  foreach wire lb_rf1 lb_rf2 lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_ss2 lb_ss3
+    alter $wire = $bond
+  end
+  ac lin 11 2.4e9 2.5e9
+  wrdata forward_$case v(rfin) v(rfout)
+  noise v(rfout) vsrc lin 1 2.45e9 2.45e9
+  wrdata noise_$case inoise_spectrum
+end
+foreach case 000 100
+  if $case = 000
+    set bond = 1e-15
+  else
+    set bond = 1n
+  end
+  foreach wire lb_rf1 lb_rf2 lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_ss2 lb_ss3
+    alter $wire = $bond
+  end
+  ac lin 200 0.1e9 20e9
+  wrdata forward_$case v(rfin) v(rfout)
+  alter @vsrc[acmag] = 0
+  alter @vload[acmag] = 1
+  ac lin 200 0.1e9 20e9
+  wrdata reverse_$case v(rfin) v(rfout)
+  alter @vsrc[acmag] = 1
+  alter @vload[acmag] = 0
+end
+
+* KICKS
+* At the nominal mount, with the 50 ohm ports opened. Each run starts from the
+* operating point, and the tank voltage and the base are kept.
+foreach wire lb_rf1 lb_rf2 lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_ss2 lb_ss3
+  alter $wire = 0.5n
+end
 alter rsrc = 1e12
 alter rload = 1e12
 * port 1 open, 2 shorted, 3 on 1 nH

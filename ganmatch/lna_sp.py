@@ -38,6 +38,12 @@ def control(corner, target):
     return lines
 
 
+def forward_parameters(folder, forward_file):
+    """S11 and S21 from a forward sweep alone, with a unit source behind 50 ohm."""
+    forward = spice.table(Path(folder) / forward_file, 2, complex_values=True)
+    return [(f[0], 2 * f[1] - 1, 2 * f[2]) for f in forward]
+
+
 def s_parameters(folder, forward_file="forward.txt", reverse_file="reverse.txt"):
     forward = spice.table(Path(folder) / forward_file, 2, complex_values=True)
     reverse = spice.table(Path(folder) / reverse_file, 2, complex_values=True)

@@ -16,17 +16,24 @@ FIRST_WINDOW = (1.1e-9, 3.1e-9)
 LAST_WINDOW = (7.0e-9, 9.0e-9)
 
 
-def case_figures(folder, case, temp_c):
-    rows = lna_sp.s_parameters(folder, f"forward_{case}", f"reverse_{case}")
+def band_figures(folder, case, temp_c):
+    """NF at the band centre, and S21 and S11 over the band, of one bond case."""
+    forward = lna_sp.forward_parameters(folder, f"forward_{case}")
+    # the band figures read S11 and S21 only, so S12 and S22 stand in as zero
+    rows = [(frequency, s11, 0j, s21, 0j) for frequency, s11, s21 in forward]
     density = spice.table(Path(folder) / f"noise_{case}", 1)
     if len(density) != 1:
-        raise spice.SpiceError(f"noise_{case}.txt holds {len(density)} points, not one")
+        raise spice.SpiceError(f"noise_{case} holds {len(density)} points, not one")
     return {
         "nf_db": noise.noise_figure_db(density[0][1] ** 2, design.SOURCE_OHM, temp_c),
         "s21_min_db": rf.s21_min_db(rows, *BAND),
         "s11_max_db": rf.s11_max_db(rows, *BAND),
-        "mu_min": rf.mu_min(rows),
     }
+
+
+def stability_figures(folder, case):
+    """Least mu over the wide sweep of one bond case."""
+    return {"mu_min": rf.mu_min(lna_sp.s_parameters(folder, f"forward_{case}", f"reverse_{case}"))}
 
 
 def worst(figures, name, pick):
@@ -56,7 +63,7 @@ def main():
     if not math.isfinite(temp_c):
         raise testbench.BenchError(f"garbled temperature {temp!r}")
 
-    rf_figures = {case: case_figures(folder, case, temp_c) for case in RF_CASES}
+    rf_figures = {case: band_figures(folder, case, temp_c) for case in RF_CASES}
     for case, figures in rf_figures.items():
         print(f"bonds at {RF_CASES[case]}: " + ", ".join(f"{name} {value:.4f}" for name, value in figures.items()))
     nf, nf_case = worst(rf_figures, "nf_db", max)
@@ -67,7 +74,7 @@ def main():
     print(f"s11_max_db = {s11:.4f}")
     print(f"worst cases: nf at {RF_CASES[nf_case]}, s21 at {RF_CASES[s21_case]}, s11 at {RF_CASES[s11_case]}")
 
-    stability = {case: case_figures(folder, case, temp_c) for case in STABILITY_CASES}
+    stability = {case: stability_figures(folder, case) for case in STABILITY_CASES}
     for case, figures in stability.items():
         print(f"bonds at {STABILITY_CASES[case]}: mu_min {figures['mu_min']:.6f}")
     mu, mu_case = worst(stability, "mu_min", min)

@@ -4,19 +4,20 @@ from pathlib import Path
 
 import pytest
 
-from ganmatch import design, mount, spice, waves
+from ganmatch import design, mount, rf, spice, waves
 from ganmatch.size import BOLTZMANN, KELVIN
 
 ROOT = Path(__file__).resolve().parent.parent
-FREQUENCIES = [0.1e9 + 0.05e9 * k for k in range(399)]
+WIDE = [0.1e9 + 0.1e9 * k for k in range(200)]
+BAND = [2.4e9 + 0.01e9 * k for k in range(11)]
 
 
-def write_two_port(folder, case, s11, s21, s12, s22):
+def write_two_port(folder, case, s11, s21, s12, s22, frequencies=BAND):
     """Files as the deck writes them, unit sources behind 50 ohm at each port."""
     def row(frequency, a, b):
         return f"{frequency:.10e} {a.real:.10e} {a.imag:.10e} {frequency:.10e} {b.real:.10e} {b.imag:.10e}"
-    forward = [row(f, (1 + s11) / 2, s21 / 2) for f in FREQUENCIES]
-    reverse = [row(f, s12 / 2, (1 + s22) / 2) for f in FREQUENCIES]
+    forward = [row(f, (1 + s11) / 2, s21 / 2) for f in frequencies]
+    reverse = [row(f, s12 / 2, (1 + s22) / 2) for f in frequencies]
     (folder / f"forward_{case}").write_text("\n".join(forward) + "\n")
     (folder / f"reverse_{case}").write_text("\n".join(reverse) + "\n")
 
@@ -31,9 +32,8 @@ def test_matched_pad_known_answers(tmp_path, temp_c):
     write_two_port(tmp_path, "025", 1e-6 + 0j, 0.5 + 0j, 0.5 + 0j, 1e-6 + 0j)
     kelvin = temp_c + KELVIN
     write_noise(tmp_path, "025", math.sqrt(4 * BOLTZMANN * kelvin * design.SOURCE_OHM * 4))
-    figures = mount.case_figures(tmp_path, "025", temp_c)
+    figures = mount.band_figures(tmp_path, "025", temp_c)
     assert figures["s21_min_db"] == pytest.approx(-6.0206, abs=1e-3)
-    assert figures["mu_min"] == pytest.approx(4.0, rel=1e-4)
     assert figures["nf_db"] == pytest.approx(10 * math.log10(1 + 3 * kelvin / 290), abs=1e-6)
     assert figures["s11_max_db"] < -100
 
@@ -41,7 +41,7 @@ def test_matched_pad_known_answers(tmp_path, temp_c):
 def test_reflection_reads_as_s11(tmp_path):
     write_two_port(tmp_path, "075", 0.5 + 0j, 4 + 0j, 0.01 + 0j, 0.1 + 0j)
     write_noise(tmp_path, "075", 2e-9)
-    figures = mount.case_figures(tmp_path, "075", 27.0)
+    figures = mount.band_figures(tmp_path, "075", 27.0)
     assert figures["s11_max_db"] == pytest.approx(-6.0206, abs=1e-3)
     assert figures["s21_min_db"] == pytest.approx(12.0412, abs=1e-3)
 
@@ -63,14 +63,14 @@ def test_worst_of_nothing_fails():
 def test_missing_case_fails(tmp_path):
     write_two_port(tmp_path, "025", 0j, 0.5 + 0j, 0.5 + 0j, 0j)
     with pytest.raises(spice.SpiceError):
-        mount.case_figures(tmp_path, "025", 27.0)
+        mount.band_figures(tmp_path, "025", 27.0)
 
 
 def test_garbled_noise_fails(tmp_path):
     write_two_port(tmp_path, "025", 0j, 0.5 + 0j, 0.5 + 0j, 0j)
     (tmp_path / "noise_025").write_text("2.45e9 nan-ish\n")
     with pytest.raises(spice.SpiceError):
-        mount.case_figures(tmp_path, "025", 27.0)
+        mount.band_figures(tmp_path, "025", 27.0)
 
 
 def ring(times, decay, frequency=0.8e9, start=1e-9, offset=0.0, drift=0.0):
@@ -131,3 +131,25 @@ def test_deck_target_is_make_size_current():
     match = re.search(r"^set target = (\S+)$", deck, re.MULTILINE)
     assert match, "the mount deck sets no target"
     assert float(match.group(1)) == pytest.approx(design.target_current_27c(), rel=2e-4)
+
+
+def test_stability_of_a_pad_and_of_a_reflecting_port(tmp_path):
+    write_two_port(tmp_path, "000", 1e-6 + 0j, 0.5 + 0j, 0.5 + 0j, 1e-6 + 0j, WIDE)
+    assert mount.stability_figures(tmp_path, "000")["mu_min"] == pytest.approx(4.0, rel=1e-4)
+    # an active two-port whose input reflects more than it takes
+    write_two_port(tmp_path, "100", 1.2 + 0j, 3 + 0j, 0.2 + 0j, 0.5 + 0j, WIDE)
+    assert mount.stability_figures(tmp_path, "100")["mu_min"] < 1
+
+
+def test_band_case_off_the_band_fails(tmp_path):
+    write_two_port(tmp_path, "025", 0.1 + 0j, 3 + 0j, 0.01 + 0j, 0.1 + 0j, [1e9, 1.5e9])
+    write_noise(tmp_path, "025", 2e-9)
+    with pytest.raises(rf.RfError):
+        mount.band_figures(tmp_path, "025", 27.0)
+
+
+def test_band_case_needs_no_reverse_sweep(tmp_path):
+    write_two_port(tmp_path, "075", 0.5 + 0j, 4 + 0j, 0.01 + 0j, 0.1 + 0j)
+    (tmp_path / "reverse_075").unlink()
+    write_noise(tmp_path, "075", 2e-9)
+    assert mount.band_figures(tmp_path, "075", 27.0)["s11_max_db"] == pytest.approx(-6.0206, abs=1e-3)
