@@ -26,7 +26,7 @@ Design
                                             └──► test_mux: Q4 collector ─► ATEST, or ─► VDDA
 
 - Q1 is 100 npn13G2 units of Nx = 1 at about 50 uA each, so rb is about 1 ohm
-  (0.95 ohm at tt in the model bench of the release run).
+  (0.95 ohm at tt in the model bench of the CI run of 737b670).
   Cex (97 fF) tops up its base-emitter capacitance, and Lg (5.4 nH) and Ls
   (0.3 nH on the die, with 0.08 to 0.24 nH of VSSRF bonds on the mount) set
   the input match. A 15 nH shunt coil grounds RFIN for its ESD diodes.
@@ -46,8 +46,8 @@ Design
 - The input loop returns on its own ground VSSRF (Cbyp, the shunt coil and
   RFIN's diode to ground), and everything else on VSS, so no inductance on
   the die is common to the input and the output.
-- The core (Q1 to Q4, the DAC and the mirror) is drawn (306 by 197 um). The
-  coils, Cin, Cbyp and the tank stay outside it.
+- The core (Q1 to Q4, the DAC and the mirror) is drawn (306 by 218 um). The
+  coils, Cin, Cbyp, the decoupling and the tank stay outside it.
 
 Ports
 -----
@@ -94,8 +94,8 @@ first, and updates on the rising SCLK that sees LOAD high. SDO is the bit shifte
 in seven cycles before. A mode change opens both test-mux gates for two SCLK
 cycles before the new one closes, so the tester gives four more SCLK cycles
 after LOAD. The routed register meets its timing at 10 MHz with the tester
-moving SDI and LOAD a quarter period after SCLK falls (flow bench, release
-run).
+moving SDI and LOAD a quarter period after SCLK falls (flow bench, CI run
+of 737b670).
 
 .. list-table::
    :header-rows: 1
@@ -144,23 +144,25 @@ Model
 -----
 
 ``model/ganmatch.va`` is a Verilog-A model of the whole amplifier, compiled
-by OpenVAF. It holds the input network (Cin, the damped shunt coil, Lg with its
-loss, Cex, rb and Q1's Cbe = cje + tf Ic), Q1 as an exponential junction with
-collector and base shot noise, the parasitic pnp of VBIC, Ls and Re behind
-Cbyp, the cascode Q2 with its resistances, noise and a soft saturation, and
-the output tank and match. Its bias follows the DAC, Ic = Iu (T / 300.15 K)
-(fixed + code) 25. The model bench (``model``) fits it at each corner from
-the transistors: Q1's and Q2's operating point at the trimmed code and at code
-0, the kit's passives at the corner, the wire capacitance of the extracted
-core, and the DAC's current against code at 27 C, from which Iu and the fixed
-part are fitted. It then simulates the model and the transistors side by side.
+by OpenVAF. It holds the input network (the ESD capacitance, the shunt coil and
+Cin, Lg with its loss, Cex, rb and Q1's Cbe = cje + tf Ic with its fixed
+overlaps), Q1 as an exponential junction with collector and base shot noise,
+the parasitic pnp of VBIC, Ls, and Re beside Rbyp and Cbyp, the cascode Q2 with
+its resistances, noise and a soft saturation, and the output tank and match.
+Its bias follows the DAC, Ic = Iu (T / 300.15 K) (fixed + code) 25. The model
+bench (``model``) fits it at each corner from the transistors: Q1's and Q2's
+operating point at the trimmed code and at code 0, their fixed overlap
+capacitances from the model card, the kit's passives and ESD diodes at the
+corner, the wire capacitance of the extracted core, and the DAC's current
+against code at 27 C, from which Iu and the fixed part are fitted. It then
+simulates the model and the transistors side by side.
 
-The model against the transistors at each corner, from the model bench of
-the release run (``signoff run signoff/ganmatch.toml --release``), on the
-extracted core. The NF error is the row ``model_nf`` (at most 0.4 dB). The S21
-error is the largest difference over 2.4 to 2.5 GHz, and the Ic error the
-largest over codes 0, 8, 16, 24 and 31 of the model, fitted at 27 C, against
-the transistors at the corner.
+The model against the transistors at each corner, from the model bench of the
+CI run of 737b670 (``signoff run signoff/ganmatch.toml``), on the extracted
+core. The NF error is the row ``model_nf`` (at most 0.4 dB). The S21 error is
+the largest difference over 2.4 to 2.5 GHz, and the Ic error the largest over
+codes 0, 8, 16, 24 and 31 of the model, fitted at 27 C, against the
+transistors at the corner.
 
 .. list-table::
    :header-rows: 1
@@ -176,61 +178,61 @@ the transistors at the corner.
      - Ic error (%)
    * - tt
      - 16
-     - 1.126
-     - 0.990
-     - 0.136
-     - 18.81
-     - 1.06
+     - 1.404
+     - 1.315
+     - 0.090
+     - 17.62
+     - 0.24
      - 0.01
    * - slow_cold
      - 25
-     - 0.995
-     - 0.818
-     - 0.177
-     - 17.65
-     - 1.23
+     - 1.259
+     - 1.120
+     - 0.139
+     - 16.38
+     - 0.26
      - 0.06
    * - slow_hot
      - 25
-     - 1.580
-     - 1.350
-     - 0.230
-     - 17.23
-     - 1.25
+     - 1.999
+     - 1.843
+     - 0.156
+     - 15.92
+     - 0.33
      - 0.72
    * - fast_hot
      - 8
-     - 1.207
-     - 1.109
-     - 0.098
-     - 18.61
-     - 0.80
+     - 1.487
+     - 1.430
+     - 0.057
+     - 17.37
+     - 0.15
      - 0.98
    * - fast_cold
      - 8
-     - 0.798
-     - 0.723
-     - 0.075
-     - 18.70
-     - 0.90
+     - 0.986
+     - 0.937
+     - 0.049
+     - 17.44
+     - 0.24
      - 1.43
 
-The model reads the noise figure 0.07 to 0.23 dB low and S21 0.8 to 1.3 dB
-high. The low noise figure is mostly the parasitic base resistance rbp of the
-kit's VBIC, whose noise ngspice makes comparable to rbx's, while the model's
-rbp behind the parasitic capacitances makes almost none. The high gain goes
-with an input match about 12 ohm higher in real part than the transistors',
-which suggests that the model's base-emitter capacitance is short of the
-transistors' at 2.45 GHz. The fitted fixed part of the DAC reads 48.1 to 48.2
-units at every corner, and the model's PTAT current is within 1.43% of the
-transistors at every code checked.
+The model reads the noise figure 0.05 to 0.16 dB low and S21 0.16 to 0.33 dB
+high. About 0.06 dB of the gap at tt is the noise of the parasitic base
+resistance rbp, which ngspice's VBIC puts across the emitter resistance and the
+model does not copy. Q1's fixed overlap capacitances (0.21 fF base-emitter and
+0.59 fF base-collector a unit) are not among the operating-point figures, so
+the bench reads them from the model card; without them the model read S21
+about 1 dB high. The fitted fixed part of the DAC reads 48.1 to 48.2 units at
+every corner, and the model's PTAT current is within 1.43% of the transistors
+at every code checked.
 
 The planted fault ``dac_fixed_part`` (the DAC's fixed part drawn with 24 units
 instead of 48) moves the model's bias figure: on the schematic at tt
 (``make case CASE=dac_fixed_part BENCH=model CORNER=tt``) the fitted fixed
 part reads 24.05 units and the trimmed current 4.34 mA at code 31. Without
-the fault the release run's model bench reads 48.17 units and 5.04 mA at code
-16 on the extracted core. The schematic run without the fault was not made.
+the fault the model bench of the CI run of 737b670 reads 48.17 units and
+5.04 mA at code 16 on the extracted core. The schematic run without the fault was not made.
 
 Records too long for CI come from the model (``make sweeps``, records in
 ``doc/sweeps``, failed sweeps listed there too):
@@ -246,7 +248,8 @@ Control logic
 
 The register (``rtl/ganmatch_ctrl.sv``) is checked by two Icarus benches that
 the ``logic`` command runs, and it is taken through the kit's OpenROAD flow by
-the ``flow`` command. Figures from the release run.
+the ``flow`` command. Figures from the CI run of 737b670, which gives the
+release run's figures again.
 
 .. list-table::
    :header-rows: 1
@@ -288,27 +291,27 @@ Curves
 
 .. figure:: curves/s_parameters.png
 
-   S21 and S11 of the extracted core at the five corners (signoff run).
+   S21 and S11 of the extracted core at the five corners (CI run of 737b670).
 
 .. figure:: curves/nf_frequency.png
 
    Noise figure of the model over 2.0 to 3.0 GHz, with the transistors' noise
-   figure at 2.45 GHz (make sweeps and the model bench).
+   figure at 2.45 GHz (make sweeps on 737b670 and the model bench).
 
 .. figure:: curves/ic_code.png
 
    Collector current against code: the model over every code and the
-   extracted transistors at five codes (make sweeps, from the model bench).
+   extracted transistors at five codes (make sweeps on 737b670, from the model bench).
 
 .. figure:: curves/ic_temperature.png
 
    Collector current of the model against temperature at the tt code, with
-   its PTAT target (model, make sweeps).
+   its PTAT target (model, make sweeps on 737b670).
 
 .. figure:: curves/compression.png
 
    Gain and third-order products against input power at tt (model, make
-   sweeps).
+   sweeps on 737b670).
 
 .. figure:: curves/startup.png
 
@@ -323,8 +326,9 @@ Layout
 
 .. figure:: core_layout.png
 
-   The drawn core, 306 by 197 um: the Q1 array with the replica and Qref at
-   its centre, the DAC's PMOS array, Re and the feeds, Cex.
+   The drawn core, 306 by 218 um: the Q1 array with the replica and Qref at
+   its centre, the DAC's PMOS array in a ring of dummies, Re and the feeds
+   with end dummies, Cex.
 
 .. figure:: flow_routed.png
 
@@ -572,7 +576,10 @@ Supply currents
      - 15 uA (slow, 1.08 V) to 19 uA (fast, 1.32 V)
      - flow bench, power report
 
-The whole bench (``signoff sim signoff/ganmatch.toml whole --corner tt
+Commit 6c2477c holds the same DC circuit as 737b670: the changes after it
+(the bypass resistor, the damped decoupling, the coils and the dummies) carry
+no DC current, and the CI run of 737b670 reads the same 5.53 mA at tt. The
+whole bench (``signoff sim signoff/ganmatch.toml whole --corner tt
 --samples 0``, and the same at fast_hot, on 6c2477c) powers the circuit up,
 loads the tester's code in mode 00 and averages the VDDA current before the
 tone, on the extracted core with the other blocks as schematic. The DC
@@ -604,7 +611,7 @@ is:
 
 1. VDDA and VDDD are brought up, in either order.
 2. The reference settles within 2 us after VDDA passes 1.71 V (1.12 us worst,
-   slow_hot with a 1 us ramp, ``startup`` row of the release run, extracted
+   slow_hot with a 1 us ramp, ``startup`` row of the CI run of 737b670, extracted
    core).
 3. RSTN is pulsed low once VDDD is up, which sets code 16 and mode 00.
 4. The word is shifted in and loaded as described under Register, with four
@@ -704,15 +711,60 @@ into VSSRF at the nominal mount with the RF ports open, shorted and on 1 nH.
 A kick's figure is the swing from 6 to 8 ns after it over the swing in its
 first 2 ns, the larger of the tank voltage's and the base's.
 
+The mount bench of the CI run of 737b670 (extracted core) reads, for each
+bond case:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 26 26
+
+   * - Corner
+     - Code
+     - Bonds 0.25 nH: NF (dB) / S21 (dB) / S11 (dB)
+     - Bonds 0.75 nH: NF (dB) / S21 (dB) / S11 (dB)
+     - Kick, ports open / shorted / 1 nH
+   * - tt
+     - 16
+     - 1.39 / 17.26 / -18.21
+     - 1.42 / 16.48 / -15.35
+     - 0.0019 / 0.0085 / 0.0234
+   * - slow_cold
+     - 25
+     - 1.24 / 15.97 / -15.12
+     - 1.27 / 15.16 / -21.72
+     - 0.0034 / 0.0129 / 0.0288
+   * - slow_hot
+     - 25
+     - 1.97 / 15.56 / -13.73
+     - 2.01 / 14.81 / -22.05
+     - 0.0032 / 0.0138 / 0.0288
+   * - fast_hot
+     - 8
+     - 1.47 / 17.03 / -14.06
+     - 1.51 / 16.65 / -10.62
+     - 0.0012 / 0.0060 / 0.0150
+   * - fast_cold
+     - 8
+     - 0.98 / 17.09 / -13.06
+     - 1.00 / 16.72 / -10.02
+     - 0.0013 / 0.0058 / 0.0148
+
+mu over 0.1 to 20 GHz is at least 1.000057 at every corner with every bond at
+0 and at 1 nH, its least value at 0.1 GHz, where the output is a nearly
+lossless coil.
+
 Known limits
 ------------
 
 - The locked stability row sits at 1.0001 at 0.1 GHz at every corner, where
-  the output is a nearly lossless coil. Over the band with gain mu is at
-  least 1.012 (``mu_gain_band_min`` of lna_sp at the five corners, rerun on
-  the release commit d294f71, extracted core).
-- The stretch IIP3 reads -12.41 dBm at tt (extracted, release run), 0.4 dB
-  short of -12 dBm. The model gives -13.2 dBm (make sweeps).
+  the output is a nearly lossless coil. The mount's stability row, over 0.1 to
+  20 GHz with every bond at 0 and at 1 nH, reads the same.
+- The stretch S11 row on the mount reads -10.02 dB at fast_cold with 0.75 nH
+  bonds, where Re(Zin) is highest, so the -10 dB stretch is met by 0.02 dB
+  there.
+- VSSRF strapped to VSS on the die (a planted fault) is not caught by any row,
+  because the damped decoupling keeps the tank's RF current off both grounds.
+  The strap is a listed miss in ``signoff/pending``.
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V (DC operating point at fast_hot and code
   8 on 6c2477c, reference as schematic, see Supply currents). A schematic
@@ -722,8 +774,9 @@ Known limits
   in the supply-order bench, see ATEST with VDDA off).
 - A reset closes the dump switch at once, without the dead time of a mode
   change.
-- The model's noise figure is 0.07 to 0.23 dB below the extracted
-  transistors', and its S21 0.8 to 1.3 dB above (model bench, release run).
+- The model's noise figure is 0.05 to 0.16 dB below the extracted
+  transistors', and its S21 0.16 to 0.33 dB above (model bench, CI run of
+  737b670).
 - The noise figure is a ``.noise`` estimate, and the extraction holds no wire
   resistance. The resistances that set the replica's and Qref's ratios are
   matched by construction and computed from the drawn widths.

@@ -257,11 +257,11 @@ the README.
      - major
      - 21 Cbyp plates (177 pF) in series with 3 ohm of rppd. Lg 5.4 nH retuned and
        Ls 0.3 nH kept; the shunt coil lost its 30 ohm.
-     - ``gamma_in_max`` of ``lna_sp`` (shunt coil lossless) reads 0.9996 at
-       tt; rows ``mount_stability`` (mu over 0.1 to 20 GHz, bonds at 0 and 1
+     - ``gamma_in_max`` of ``lna_sp`` (shunt coil lossless) stays below 1
+       at every corner; rows ``mount_stability`` (mu over 0.1 to 20 GHz, bonds at 0 and 1
        nH) and ``mount_kick`` (a 50 fC kick into VSSRF with the RF ports
-       open, shorted and on 1 nH; tt 0.0049, slow_hot 0.027, fast_cold
-       0.013).
+       open, shorted and on 1 nH; 0.015 to 0.029 over the five corners in
+       the CI run of 737b670).
    * - M3
      - No ESD at any pad.
      - major

@@ -241,3 +241,15 @@ Strap between the grounds not caught
   made worse to show it. The strap stays a planted fault and a listed miss,
   and the undamped decoupling is planted as well, which the mount bench
   catches (mu -0.95 and kick ratio 0.19 at tt).
+
+CI over 1800 s with the mount bench
+  Symptom: the first clean-clone CI run with the mount bench took 2023 s
+  (spec 1320 s, faults 655 s), with other runs of ours on the machine. The
+  mount deck at slow_hot took 430 s and started last, and its two faults
+  rerun it at every corner. Cause: every ac, noise and tran analysis makes its
+  own operating point, which needs gmin stepping at the hot corners (about
+  10 s each at slow_hot), and the deck made 17 of them, with a reset before
+  each bond case. Fix: the bonds are altered in place, the band cases drive
+  the input alone (S11 and S21 need no reverse sweep), and mu is swept in 100
+  MHz steps. The deck then makes 11 operating points, 226 s at slow_hot and
+  64 s at tt alone, and CI took 1672 s (spec 1119 s, faults 502 s).

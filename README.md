@@ -29,65 +29,80 @@ the model against the transistors, the logic and flow figures, the main curves
 and the layout.
 
 The core (Q1 with the replica and Qref, Q2, Q4, the trim DAC and the bias mirror)
-is drawn in Magic (`layout/core.tcl`, 306 by 197 um, `doc/core_layout.png`) and
+is drawn in Magic (`layout/core.tcl`, 306 by 218 um, `doc/core_layout.png`) and
 passes the kit's DRC and LVS (`signoff run signoff/core.toml`). The large MIMs
-(Cbyp) and the coils stay outside it. The extracted column comes from the
-release run of `signoff run signoff/ganmatch.toml --release`, in which every
-bench simulates the extracted core (capacitance only) with the other blocks as
-schematic. The schematic column comes from `make schematic_rf` (lna_sp with
-`--schematic` at each corner), and the DC rows equal the extracted ones,
-because the extraction adds only capacitance. The noise figure is a `.noise`
-estimate referred to 290 K. The model, logic and flow rows come from the same
-release run; their sources are named in the row.
+(Cbyp, the decoupling) and the coils stay outside it. The extracted columns come
+from the CI run of 737b670 (`signoff run signoff/ganmatch.toml` in `.ci/run`),
+in which every bench simulates the extracted core (capacitance only) with the
+other blocks as schematic. The schematic column comes from `make schematic_rf`
+(lna_sp with `--schematic` at each corner) on the same commit, and the DC rows
+equal the extracted ones, because the extraction adds only capacitance. The
+locked RF rows are taken at the pads on an ideal ground. The mount column comes
+from the `mount` bench of the same CI run, on the reference mount of the
+datasheet (every ground and supply pad through its bond, 0.25 and 0.75 nH, k =
+0.3 between neighbours). The noise figure is a `.noise` estimate referred to
+290 K. The model, logic and flow rows come from the same CI run.
 
-| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst corner | Margin |
-|---|---|---|---|---|---|
-| Noise figure at 2.45 GHz | at most 3.3 dB | 1.53 dB (slow_hot) | 1.13 dB | 1.58 dB (slow_hot) | 52% |
-| S21, 2.4 to 2.5 GHz | at least 13 dB | 17.80 dB (slow_hot) | 18.81 dB | 17.23 dB (slow_hot) | 33% |
-| S11, 2.4 to 2.5 GHz | at most -8 dB (stretch -10 dB) | -11.10 dB (fast_cold) | -13.54 dB | -11.50 dB (slow_hot) | 44% |
-| Stability mu, 0.1 to 10 GHz | at least 1 | 1.0001 | 1.0001 | 1.0001 (every corner) | none, see below |
-| Collector current after trim | within 5% | | 0.13% | 1.50% (fast_cold) | 70% |
-| The same with 20 mismatch samples at tt, slow_cold, slow_hot | within 5% | | | 2.19% (slow_hot), sigma 0.56 to 0.89% | 56% |
-| Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | | 0.28% | 0.42% (fast_cold) | 86% |
-| The same, 20 mismatch samples at tt | within 3% | | | 1.44%, sigma 0.68% | 52% |
-| Reference settled after VDDA passes 1.71 V, 1 us to 1 ms ramps | at most 2 us | | | 1.12 us (slow_hot, 1 us ramp) | 44% |
-| Supply current, test mode off | at most 10 mA | | 5.53 mA | | 45% |
-| Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | | 18.86 dB | 17.56 dB (slow_hot) | 35% |
-| IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | | -12.41 dBm, missed | | |
-| Verilog-A model against the extracted transistors, NF (model bench) | within 0.4 dB | | 0.14 dB | 0.23 dB (slow_hot) | 42% |
-| Logic testbench, failed checks of 36021 (RTL, Icarus) | 0 | | 0 | | |
-| Reset test, unknown outputs (RTL, Icarus) | 0 | | 0 | | |
-| Routed register, DRC violations (OpenROAD flow) | 0 | | 0 | | |
-| Routed register, setup and hold slack, slow and fast, 5% derate (routed netlist, OpenSTA) | at least 0 | | | 23.72 ns setup, 0.132 ns hold | |
-| Peaking of the bias loop (core alone, `signoff/core.toml` in CI) | at most 3 dB | | 0 dB | 0 dB (slow_hot, fast_cold) | |
+| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst corner | Mount, worst corner | Margin (worst of both) |
+|---|---|---|---|---|---|---|
+| Noise figure at 2.45 GHz | at most 3.3 dB | 1.94 dB (slow_hot) | 1.40 dB | 2.00 dB (slow_hot) | 2.01 dB (slow_hot, 0.75 nH) | 39% |
+| S21, 2.4 to 2.5 GHz | at least 13 dB | 16.69 dB (slow_hot) | 17.62 dB | 15.92 dB (slow_hot) | 14.81 dB (slow_hot, 0.75 nH) | 14% |
+| S11, 2.4 to 2.5 GHz | at most -8 dB (stretch -10 dB) | -10.64 dB (fast_cold) | -14.51 dB | -10.18 dB (slow_hot) | -10.02 dB (fast_cold, 0.75 nH) | 25% |
+| Stability mu, 0.1 to 10 GHz at the pads, 0.1 to 20 GHz on the mount with bonds at 0 and 1 nH | at least 1 | 1.0001 | 1.0001 | 1.0001 (every corner) | 1.00006 (fast corners) | none, see below |
+| Ringing after a kick into VSSRF, ports open, shorted and on 1 nH, last swing over first (mount) | at most 0.1 | | | | 0.029 (slow_cold, 1 nH ports) | 71% |
+| Collector current after trim | within 5% | | 0.13% | 1.50% (fast_cold) | | 70% |
+| The same with 20 mismatch samples at every corner | within 5% | | | 3.27% (fast_cold), sigma 0.51 to 0.86% | | 35% |
+| Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | | 0.28% | 0.42% (fast_cold) | | 86% |
+| The same, 20 mismatch samples at tt | within 3% | | | 1.03%, sigma 0.46% | | 66% |
+| Reference settled after VDDA passes 1.71 V, 1 us to 1 ms ramps | at most 2 us | | | 1.13 us (slow_hot, 1 us ramp) | | 44% |
+| Supply current, test mode off | at most 10 mA | | 5.53 mA | | | 45% |
+| Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | | 17.68 dB | 16.28 dB (slow_hot) | | 25% |
+| IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | | -10.86 dBm | | | 0.86 dB |
+| Verilog-A model against the extracted transistors, NF (model bench) | within 0.4 dB | | 0.09 dB | 0.16 dB (slow_hot) | | 61% |
+| Logic testbench, failed checks of 36021 (RTL, Icarus) | 0 | | 0 | | | |
+| Reset test, unknown outputs of 1984 checks (RTL, Icarus) | 0 | | 0 | | | |
+| Routed register, DRC violations (OpenROAD flow) | 0 | | 0 | | | |
+| Routed register, setup and hold slack, slow and fast, 5% derate (routed netlist, OpenSTA) | at least 0 | | | 23.72 ns setup, 0.132 ns hold | | |
+| Peaking of the bias loop (core alone, `signoff/core.toml` in CI) | at most 3 dB | | 0 dB | 0 dB (slow_hot, fast_cold) | | |
 
 The trimmed codes are 16 at tt, 25 at the slow corners and 8 at the fast
-corners. Beside the mu row, lna_sp prints mu over the points where abs(S21)
-exceeds 1 (1.012 to 1.015 over 1.06 to 5.17 GHz) and the greatest input
-reflection with the shunt coil lossless (0.916 to 0.928). These two come from
-lna_sp at the five corners rerun on the release commit d294f71 (extracted
-core), because the release run's bench logs are not in the repository. The
-rerun gives the release run's NF, S21 and S11 at every corner. The
-crossings of the specification's ranges are in `doc/crossings.rst` (`make
-crossings`, outside CI), where every figure is met. Rows not met and parts not
-yet built would be listed in `signoff/pending`, which is empty. After `make
-test` the table of every row is in `build/signoff/ganmatch/spec/table.md`.
+corners. With the shunt coil lossless, lna_sp's greatest input reflection
+(`gamma_in_max`) reads 0.9993 to 0.9997 over the five corners, below 1: Q1
+shows no negative input resistance up to 10 GHz, and the shunt coil no longer
+holds the stability. Over the band where abs(S21) exceeds 1 (1.19 to 4.61
+GHz) mu is at least 1.016 (`mu_gain_band_min`). The stretch IIP3 moved from -12.41 to -10.86 dBm at tt with the damped bypass,
+whose 3 ohm degenerates Q1 a little; the model gives -10.97 dBm (`make
+sweeps` on 737b670). On the mount the 0.75 nH
+bonds set NF and S21 at every corner; S11 is worst at 0.75 nH at tt and the
+fast corners and at 0.25 nH at the slow ones. The crossings of the specification's ranges are in
+`doc/crossings.rst` (`make crossings`, outside CI, run before the mount work).
+`signoff/pending` lists one open item, the planted strap from VSSRF to VSS,
+which no row catches (see Known limits). After `make test` the table of every
+row is in `build/signoff/ganmatch/spec/table.md`.
 
-CI (`.ci/run` on a clean clone of 84f0930, empty HOME, 8 cores) took 1210 s:
-pytest 348 passed, `signoff/core.toml` 28 s, `signoff/ganmatch.toml` 1168 s
-(spec 866 s, faults 302 s), both SIGNOFF PASS. The release run (`signoff run
-signoff/ganmatch.toml --release`, outside CI, on d294f71) gave SIGNOFF PASS
-in 1282 s. The commits after it change no circuit. They move shared bench lines
-into one place, and lna_sp and the model bench at tt and the sweeps script,
-rerun after that, gave the same figures; the CI run above covers the rest.
+CI (`.ci/run` on a clean clone of 737b670, `../shared` beside it, empty HOME,
+8 cores) took 1672 s: pytest 466 passed, `signoff/core.toml` 41 s with SIGNOFF
+PASS, and `signoff/ganmatch.toml` 1622 s (spec 1119 s, faults 502 s) with
+SIGNOFF OPEN: 24 of 24 rows met, 5 of 6 planted faults caught, and the strap
+fault on the pending list. The commits after it change only documents.
 
 ## Known limits
 
+- The planted strap from VSSRF to VSS on the die (`vssrf_strap`) is not caught:
+  with the decoupling damped, the tank's RF current returns through the VDDA
+  pads and hardly crosses the strap, so every mount row stays met (tt: mu
+  1.00007, S11 -13.3 dB; fast_cold: S11 -8.80 dB; `make case CASE=vssrf_strap
+  BENCH=mount`, schematic). It stays in the configuration and in
+  `signoff/pending`, so `signoff run signoff/ganmatch.toml` ends SIGNOFF OPEN.
+  The undamped decoupling, planted as `decoupling_undamped`, is caught (mu
+  -0.95 at tt on the mount).
+- The block's decoupling sits behind 30 ohm so that the output tank's RF
+  current returns through the VDDA pads. Undamped decoupling between VDDA and
+  VSS beside the block would bring back the feedback that the fault above
+  shows.
 - The locked mu row sits at 1.0001 at 0.1 GHz at every corner, where the output
-  is a nearly lossless coil. Over the band with gain mu is at least 1.012
-  (lna_sp rerun on d294f71, see above).
-- The stretch IIP3 reads -12.41 dBm at tt (extracted, release run), 0.4 dB
-  short of -12 dBm.
+  is a nearly lossless coil, and so does the mount's mu row.
+- The mount's stretch S11 is met by 0.02 dB at fast_cold with 0.75 nH bonds.
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V (DC operating point of the whole circuit at
   fast_hot and code 8 on 6c2477c, reference as schematic; datasheet,
@@ -95,19 +110,19 @@ rerun after that, gave the same figures; the CI run above covers the rest.
   times the reference's current. A schematic case with the pair at four times
   the density (`make case CASE=ptat_dense BENCH=trim CORNER=fast_hot`) moved the
   trimmed current at fast_hot from 1.09% to 0.43%.
-- b1 carries 76 fF and e1 88 fF to ground from the drawn arrays, so Lg was
-  retuned from 3.9 to 3.6 nH for the extraction (the core's extraction that
-  every signoff run makes, 76.2 and 88.0 fF to VSS, read again on 6c2477c).
+- b1 carries 76 fF and e1 88 fF to ground from the drawn arrays (the core's
+  extraction that every signoff run makes, 76.2 and 88.0 fF to VSS, read on
+  6c2477c).
 - With VDDA off, a tester that holds ATEST at 1.5 V drives 5.2 to 6.6 mA into
   the pin through its ESD diode and the path gate to VDDA (supply-order bench
   at the five corners and the seven crossings, `signoff sim
-  crossings/crossings.toml supplies`, on 6c2477c, extracted core). Before the
-  diode the same bench read 4.6 to 5.9 mA (`make crossings`, Corner
-  crossings, Findings). ATEST must be forced only once VDDA is up.
+  crossings/crossings.toml supplies`, on 6c2477c, extracted core). ATEST must
+  be forced only once VDDA is up.
 - A reset closes the dump switch at once, without the dead time of a mode
   change, so a tester resets only with the register in a dump mode.
-- The Verilog-A model reads the noise figure 0.07 to 0.23 dB below the
-  transistors and S21 0.8 to 1.3 dB above them.
+- The Verilog-A model reads the noise figure 0.05 to 0.16 dB below the
+  transistors and S21 0.16 to 0.33 dB above them (model bench, CI run of
+  737b670).
 
 ## Ports
 
@@ -175,7 +190,7 @@ project keeps no script of its own for them.
 | flow/ | the OpenROAD flow configuration and constraints of the register |
 | ganmatch/ | sizing, the command benches and their measurements |
 | layout/ | the Magic script of the core, its strip arithmetic and its plot |
-| benches/ | the core's own bias-loop deck |
+| benches/ | the core's own bias-loop deck and the reference-mount deck |
 | crossings/ | the configuration and runner of the crossings, outside CI |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults, schematic cases |
