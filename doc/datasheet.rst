@@ -702,7 +702,8 @@ The output tank's RF current returns through the VDDA pads. The block's own
 decoupling is damped by 30 ohm for that reason, so that VSS, which holds Q2's
 base, carries no RF. The chip should not place undamped decoupling between
 VDDA and VSS beside the block. With it (the planted fault
-``decoupling_undamped``) the mount bench reads mu -0.95 at tt.
+``decoupling_undamped``) the mount bench reads mu -0.93 to -0.98 at the
+five corners (CI run of 737b670).
 
 Each corner of the mount bench makes one code search as the tester does, then
 runs every case in the same deck: bonds at 0.25 and 0.75 nH for NF, S21 and

@@ -247,7 +247,7 @@ the README.
      - Rows ``mount_nf``, ``mount_s21``, ``mount_s11`` and
        ``mount_s11_stretch`` at every corner, bonds at 0.25 and 0.75 nH. The
        planted fault ``decoupling_undamped`` is caught by
-       ``mount_stability`` (mu -0.95 at tt, schematic). The strap from VSSRF
+       ``mount_stability`` (mu -0.93 to -0.98 at the five corners). The strap from VSSRF
        to VSS (``vssrf_strap``) is not caught and is a listed miss in
        ``signoff/pending``.
    * - M2

@@ -234,13 +234,17 @@ Mount deck's first run
 
 Strap between the grounds not caught
   Symptom: the planted slip that joins VSSRF to VSS on the die leaves every
-  mount row met (tt: mu 1.00007, S11 -13.3 dB, kick ratio 0.020; fast_cold:
-  S11 -8.80 dB against -9.80 dB without it). Cause: with the decoupling
+  mount row met. With Ls at 0.35 nH (``make case CASE=vssrf_strap
+  BENCH=mount``, schematic) it read mu 1.00007 and S11 -13.3 dB at tt and S11
+  -8.80 dB at fast_cold; with the final 0.3 nH, in the CI run of 737b670, mu
+  at least 1.000057, S11 at most -12.7 dB and a kick ratio at most 0.032 at
+  every corner. Cause: with the decoupling
   damped, the tank's RF current returns through the VDDA pads, so little RF
   current crosses the strap. Fix: none in the design, which would have to be
   made worse to show it. The strap stays a planted fault and a listed miss,
   and the undamped decoupling is planted as well, which the mount bench
-  catches (mu -0.95 and kick ratio 0.19 at tt).
+  catches at every corner (mu -0.93 to -0.98, kick ratio 0.23 to 1.41, CI run
+  of 737b670).
 
 CI over 1800 s with the mount bench
   Symptom: the first clean-clone CI run with the mount bench took 2023 s

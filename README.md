@@ -90,12 +90,13 @@ fault on the pending list. The commits after it change only documents.
 
 - The planted strap from VSSRF to VSS on the die (`vssrf_strap`) is not caught:
   with the decoupling damped, the tank's RF current returns through the VDDA
-  pads and hardly crosses the strap, so every mount row stays met (tt: mu
-  1.00007, S11 -13.3 dB; fast_cold: S11 -8.80 dB; `make case CASE=vssrf_strap
-  BENCH=mount`, schematic). It stays in the configuration and in
-  `signoff/pending`, so `signoff run signoff/ganmatch.toml` ends SIGNOFF OPEN.
-  The undamped decoupling, planted as `decoupling_undamped`, is caught (mu
-  -0.95 at tt on the mount).
+  pads and hardly crosses the strap, so every mount row stays met at every
+  corner (the fault's run in the CI run of 737b670: mu at least 1.000057, S11
+  at most -12.7 dB, S21 at least 15.1 dB, kick ratio at most 0.032). It stays
+  in the configuration and in `signoff/pending`, so `signoff run
+  signoff/ganmatch.toml` ends SIGNOFF OPEN. The undamped decoupling, planted as
+  `decoupling_undamped`, is caught at every corner (mu -0.93 to -0.98, kick
+  ratio 0.23 to 1.41 in the same run).
 - The block's decoupling sits behind 30 ohm so that the output tank's RF
   current returns through the VDDA pads. Undamped decoupling between VDDA and
   VSS beside the block would bring back the feedback that the fault above
