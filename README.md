@@ -69,22 +69,26 @@ The trimmed codes are 16 at tt, 25 at the slow corners and 8 at the fast
 corners. With the shunt coil lossless, lna_sp's greatest input reflection
 (`gamma_in_max`) reads 0.9993 to 0.9997 over the five corners, below 1: Q1
 shows no negative input resistance up to 10 GHz, and the shunt coil no longer
-holds the stability. Over the band where abs(S21) exceeds 1 (1.19 to 4.61
-GHz) mu is at least 1.016 (`mu_gain_band_min`). The stretch IIP3 moved from -12.41 to -10.86 dBm at tt with the damped bypass,
-whose 3 ohm degenerates Q1 a little; the model gives -10.97 dBm (`make
-sweeps` on 737b670). On the mount the 0.75 nH
-bonds set NF and S21 at every corner; S11 is worst at 0.75 nH at tt and the
-fast corners and at 0.25 nH at the slow ones. The crossings of the specification's ranges are in
-`doc/crossings.rst` (`make crossings`, outside CI, run before the mount work).
-`signoff/pending` lists one open item, the planted strap from VSSRF to VSS,
-which no row catches (see Known limits). After `make test` the table of every
-row is in `build/signoff/ganmatch/spec/table.md`.
+holds the stability. Over the band where abs(S21) exceeds 1 (1.19 to 4.61 GHz)
+mu is at least 1.016 (`mu_gain_band_min`). The stretch IIP3 moved from -12.41
+to -10.86 dBm at tt with the damped bypass, whose 3 ohm degenerates Q1 a
+little; the model gives -10.97 dBm (`make sweeps` on 737b670). On the mount the
+0.75 nH bonds set NF and S21 at every corner; S11 is worst at 0.75 nH at tt and
+the fast corners and at 0.25 nH at the slow ones. The crossings of the
+specification's ranges are in `doc/crossings.rst` (`make crossings`, outside
+CI, run before the mount work). `signoff/pending` lists one open item, the
+planted strap from VSSRF to VSS, which no row catches (see Known limits). After
+`make test` the table of every row is in
+`build/signoff/ganmatch/spec/table.md`.
 
 CI (`.ci/run` on a clean clone of 737b670, `../shared` beside it, empty HOME,
 8 cores) took 1672 s: pytest 466 passed, `signoff/core.toml` 41 s with SIGNOFF
 PASS, and `signoff/ganmatch.toml` 1622 s (spec 1119 s, faults 502 s) with
 SIGNOFF OPEN: 24 of 24 rows met, 5 of 6 planted faults caught, and the strap
-fault on the pending list. The commits after it change only documents.
+fault on the pending list. A second clean-clone CI run on 2561bf4, whose
+commits after 737b670 change only documents and the pending reason, took 1634 s
+(`signoff/core.toml` 42 s, `signoff/ganmatch.toml` 1584 s, spec 1120 s, faults
+463 s) with the same verdicts and figures.
 
 ## Known limits
 
