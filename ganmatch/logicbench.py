@@ -69,5 +69,9 @@ def relay_lines(pin, force_node, connect, edge):
     swept in decades from 1 pS to 10 S over edge, starting at connect."""
     if not (connect > 0 and edge > 0):
         raise ValueError(f"relay at {connect!r} s over {edge!r} s")
-    return [f"vconnect connect 0 pwl(0 0 {connect:.9g} 0 {connect + edge:.9g} 1)",
-            f"bconnect {force_node} {pin} i = v({force_node}, {pin}) * pow(10, 13 * v(connect) - 12)"]
+    return [f"vconnect connect 0 pwl(0 0 {connect:.9g} 0 {connect + edge:.9g} 1)", relay_line(pin, force_node)]
+
+
+def relay_line(pin, force_node):
+    """The relay itself, driven by v(connect) from 0 (1 pS) to 1 (10 S)."""
+    return f"bconnect {force_node} {pin} i = v({force_node}, {pin}) * pow(10, 13 * v(connect) - 12)"

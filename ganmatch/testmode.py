@@ -135,7 +135,7 @@ def main():
         f"rforce force pin {design.ATEST_SERIES_OHM:g}",
         f"vconnect connect 0 {switch}",
         "* relay as a conductance swept in decades over 1 us, 1 pS open and 10 S closed",
-        "bconnect pin atest i = v(pin, atest) * pow(10, 13 * v(connect) - 12)",
+        logicbench.relay_line("atest", "pin"),
         "* load board trace and socket; without it the open pin left Q4's collector",
         "* with no capacitance, and the step stalled at fast_cold",
         "cboard atest 0 5p",
