@@ -88,7 +88,10 @@ SIGNOFF OPEN: 24 of 24 rows met, 5 of 6 planted faults caught, and the strap
 fault on the pending list. A second clean-clone CI run on 2561bf4, whose
 commits after 737b670 change only documents and the pending reason, took 1634 s
 (`signoff/core.toml` 42 s, `signoff/ganmatch.toml` 1584 s, spec 1120 s, faults
-463 s) with the same verdicts and figures.
+463 s) with the same verdicts and figures, and a third on 1fcac65 (testmode
+takes its relay line from a shared helper, the deck text unchanged) took 1720 s
+(`signoff/ganmatch.toml` 1668 s, spec 1167 s, faults 501 s), again with the same
+figures.
 
 ## Known limits
 
