@@ -87,7 +87,7 @@ def lna():
     replica_nodes = numbered("re3_", REPLICA_SEGMENTS, 2) + ["vss"]
     body += series(numbered("xre3_", REPLICA_SEGMENTS, 2), replica_nodes, RE_SEGMENT)
     body.append(f"xq4 c4 vcas_t rep vss {NPN} ; replica cascode")
-    return subckt("lna", "b1 e1 ed c2 vcas b3 vcas_t c4 vss", body)
+    return subckt("lna", "b1 e1 ed c2 vcas b3 vcas_t c4 vss casc rep re3_01", body)
 
 
 # Cascode bias
@@ -200,7 +200,7 @@ def bias_mirror():
              "* 5 pF is 13 ohm at 2.45 GHz, well below Rfeed, so vb is an RF ground and",
              "* the DAC and Qref noise does not reach the base of Q1.",
              f"Xcdec vb vss {mim(58)}"]
-    return subckt("bias_mirror", "vb fb1 fb3 vss", body)
+    return subckt("bias_mirror", "vb fb1 fb3 vss emitter", body)
 
 
 # PTAT reference

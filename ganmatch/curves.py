@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
-from ganmatch import lna_sp, rf, spice, startup, testbench
+from ganmatch import rf, spice, startup, testbench
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
 RAMPS = ("1e-06", "1e-05", "0.0001", "0.001")
@@ -120,14 +120,15 @@ def testpin_samples(path=CONFIG):
 
 
 def read_s_parameters(run):
-    """S-parameter rows (f, S11, S12, S21, S22) of the lna_sp bench at each corner."""
+    """S-parameter rows (f, S11, S12, S21, S22) of the lna_sp bench at each corner, as its
+    deck writes them from ngspice's sp analysis."""
     found = {}
     for corner in CORNERS:
         folder = Path(run) / "spec" / "lna_sp" / corner
         if not folder.is_dir():
             raise CurveError(f"{folder} is missing")
         try:
-            found[corner] = lna_sp.s_parameters(folder)
+            found[corner] = [tuple(row) for row in spice.table(folder / "s_parameters.txt", 4, complex_values=True)]
         except spice.SpiceError as error:
             raise CurveError(f"lna_sp at {corner}: {error}") from None
     return found

@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from ganmatch import design, lna_sp, noise, rf, spice, testbench, trim
+from ganmatch import design, noise, rf, spice, testbench, trim
 
 BAND = (2.4e9, 2.5e9)
 BAND_SWEEP = "ac lin 11 2.4e9 2.5e9"
@@ -22,7 +22,7 @@ UNIT_FIGURES = ("ic", "ib", "gm", "vbe", "cbe", "cbex", "cbc", "cbcx", "cbep", "
 CARD_FIGURES = ("rbx", "re", "rbp", "xrb", "xre", "cbeo", "cbco")
 
 # core nets as the model's nodes; every other net counts as ground
-MODEL_NODES = {"b1": "b", "e1": "e", "xlna_casc": "c", "c2": "c2", "ed": "ed"}
+MODEL_NODES = {"b1": "b", "e1": "e", "casc": "c", "c2": "c2", "ed": "ed"}
 WIRE_PARAMETERS = {("b",): "cw_b", ("b", "e"): "cw_be", ("b", "c"): "cw_bc", ("e",): "cw_e",
                    ("ed",): "cw_ed", ("c",): "cw_c", ("c2",): "cw_c2"}
 
@@ -131,28 +131,29 @@ def unit_lines(device, prefix):
 
 
 def q2_device(netlist):
-    devices = testbench.core_devices(netlist, ("c2", "vcas", "xlna_casc"))
+    devices = testbench.core_devices(netlist, ("c2", "vcas", "casc"))
     if devices:
         return devices[0]
     return f"q.{testbench.Q1_PATH}.xq2_1.qnpn13g2"
 
 
-def transistor_control(corner, target):
+def transistor_control(corner):
+    """After the shared search: Q1's current at every code in test mode, then the
+    figures of the transistors at the corner with the code found."""
     netlist = corner["netlist"]
     q1 = testbench.q1_devices(netlist)
-    casc = testbench.core_net(netlist, "xlna", "casc")
     sum_lines = ["let ic_code = 0"] + [f"let ic_code = ic_code + @{device}[ic]" for device in q1]
     lines = ["save all " + " ".join(f"@{device}[ic]" for device in q1)]
-    lines += trim.sweep_lines(target, corner["vddd"])
+    lines += trim.test_mode_lines(corner["vddd"]) + [f"dc vcode 0 {CODES - 1} 1"]
     lines += sum_lines + ["wrdata ic_reference.txt ic_code"]
     lines += trim.corner_lines("$best_code", corner)
     lines += ["op"] + testbench.q1_current_lines(netlist)
     lines += unit_lines(q1[0], "q1") + unit_lines(q2_device(netlist), "q2")
     lines += ["let v_vb = v(xdut.xcore.vb)", "let v_b1 = v(xdut.b1)", "let v_ed = v(xdut.ed)",
-              "let v_vcas = v(xdut.vcas)", f"let v_casc = v({casc})", "let v_c2 = v(xdut.c2)",
+              "let v_vcas = v(xdut.vcas)", "let v_casc = v(xdut.xcore.casc)", "let v_c2 = v(xdut.c2)",
               "print ic_q1 v_vb v_b1 v_ed v_vcas v_casc v_c2",
               "echo card_begin", f"showmod {q1[0]} : {' '.join(CARD_FIGURES)}", "echo card_end"]
-    lines += lna_sp.two_port_lines(BAND_SWEEP) + lna_sp.spot_noise_lines()
+    lines += rf.two_port_lines(BAND_SWEEP) + rf.spot_noise_lines()
     # code 0 is a second bias point, which separates Cbe's depletion part from tf gm
     for code in CORNER_CODES:
         lines += [f"alter @vcode[dc] = {code}", "op"] + testbench.q1_current_lines(netlist, f"ic_corner_{code}")
@@ -322,7 +323,7 @@ def model_deck(corner, values, code):
         "nlna rfin rfout 0 lna_model",
     ]
     control = ["op", "let ic_model = @nlna[ic]", "print ic_model"]
-    control += lna_sp.two_port_lines(BAND_SWEEP) + lna_sp.spot_noise_lines() + code_lines()
+    control += rf.two_port_lines(BAND_SWEEP) + rf.spot_noise_lines() + code_lines()
     return testbench.bare_deck(corner, "ganmatch model", body, control)
 
 
@@ -337,7 +338,6 @@ def code_table(path):
 def main():
     corner = testbench.environment()
     folder = Path(corner["dir"])
-    target = design.target_current_27c()
     netlist_text = "\n".join((testbench.ROOT / name).read_text() for name in ("circuits/ganmatch.sp", "circuits/lna.sp"))
     kit, plain = circuit_passives(netlist_text)
     wires = extracted_wires(corner["netlist"])
@@ -345,10 +345,10 @@ def main():
     passive_text = spice.run(passive_deck(corner, kit), folder / "passives", "passives")
     passives = {key: spice.value(passive_text, key) for key in kit}
 
-    transistor_text = spice.run(testbench.deck(corner, "model transistors", transistor_control(corner, target)),
+    transistor_text = spice.run(testbench.deck(corner, "model transistors", transistor_control(corner), search=True),
                                 folder / "transistors", "transistors")
     values = spice.values(transistor_text)
-    code = int(spice.value(transistor_text, "best"))
+    code = int(spice.value(transistor_text, "code"))
     slope, fixed = fit_code(list(range(CODES)), code_table(folder / "transistors" / "ic_reference.txt"))
     card_values = card(transistor_text)
     model_values = parameters(values, card_values, passives, plain, wires, corner["temp"], corner["vdd"], slope, fixed)
@@ -359,8 +359,8 @@ def main():
 
     nf_transistors = noise.noise_figure_db(spice.value(transistor_text, "density") ** 2, design.SOURCE_OHM, corner["temp"])
     nf_model = noise.noise_figure_db(spice.value(model_text, "density") ** 2, design.SOURCE_OHM, corner["temp"])
-    rows_transistors = lna_sp.s_parameters(folder / "transistors")
-    rows_model = lna_sp.s_parameters(folder / "model")
+    rows_transistors = rf.s_parameters(folder / "transistors")
+    rows_model = rf.s_parameters(folder / "model")
 
     print(f"code = {code}")
     print(f"nf_transistors_db = {nf_transistors:.4f}")

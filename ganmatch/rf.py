@@ -1,6 +1,10 @@
-"""S-parameter figures: dB, band extremes and the Edwards-Sinsky stability factor."""
+"""S-parameter figures: dB, band extremes and the Edwards-Sinsky stability factor,
+and the two-port sweeps of the model bench, which drive unit sources behind 50 ohm."""
 
 import math
+from pathlib import Path
+
+from ganmatch import design, spice
 
 
 class RfError(ValueError):
@@ -81,3 +85,27 @@ def gamma_in_max(reflections):
         if len(point) != 2 or not all(math.isfinite(part) for part in (point[0], point[1].real, point[1].imag)):
             raise RfError(f"expected frequency and S11, got {point!r}")
     return max(abs(s11) for _, s11 in reflections)
+
+
+# TWO-PORT SWEEPS OF THE MODEL BENCH
+
+def two_port_lines(sweep):
+    """Forward and reverse sweeps with unit sources behind 50 ohm, for s_parameters."""
+    return [sweep, "wrdata forward.txt v(rfin) v(rfout)",
+            "alter @vsrc[acmag] = 0", "alter @vload[acmag] = 1", sweep, "wrdata reverse.txt v(rfin) v(rfout)",
+            "alter @vsrc[acmag] = 1", "alter @vload[acmag] = 0"]
+
+
+def spot_noise_lines():
+    """Input-referred noise at the band centre, printed as density."""
+    return [f"noise v(rfout) vsrc lin 1 {design.FREQUENCY:g} {design.FREQUENCY:g}",
+            "let density = inoise_spectrum", "print density"]
+
+
+def s_parameters(folder, forward_file="forward.txt", reverse_file="reverse.txt"):
+    forward = spice.table(Path(folder) / forward_file, 2, complex_values=True)
+    reverse = spice.table(Path(folder) / reverse_file, 2, complex_values=True)
+    if [row[0] for row in forward] != [row[0] for row in reverse]:
+        raise spice.SpiceError("forward and reverse sweeps differ in frequency")
+    # unit sources behind 50 ohm: S11 = 2 v(in) - 1, S21 = 2 v(out)
+    return [(f[0], 2 * f[1] - 1, 2 * r[1], 2 * f[2], 2 * r[2] - 1) for f, r in zip(forward, reverse)]

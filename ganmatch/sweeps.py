@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from ganmatch import design, lna_sp, model, noise, rf, spice, testbench
+from ganmatch import design, model, noise, rf, spice, testbench
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
 RF_SWEEP = "ac lin 101 2e9 3e9"
@@ -95,7 +95,7 @@ def deck(values, temp_c, body, control):
 
 def rf_deck(values, temp_c):
     body = ["vsrc src_in 0 dc 0 ac 1", f"rsrc src_in rfin {design.SOURCE_OHM:g}"]
-    control = ["op"] + lna_sp.two_port_lines(RF_SWEEP)
+    control = ["op"] + rf.two_port_lines(RF_SWEEP)
     # the integrated noise becomes the current plot, so step back to the spectra
     control += ["noise v(rfout) vsrc lin 101 2e9 3e9", "setplot previous", "wrdata noise.txt inoise_spectrum"]
     return deck(values, temp_c, body, control)
@@ -177,7 +177,7 @@ def corner_sweeps(root, corner, out):
     work = Path(root) / corner / "sweeps"
 
     spice.run(rf_deck(values, temp_c), work, "rf")
-    forward_reverse = lna_sp.s_parameters(work)
+    forward_reverse = rf.s_parameters(work)
     figures_nf = noise_figures(work / "noise.txt", temp_c)
     rows = []
     for sweep, (frequency, nf_db) in zip(forward_reverse, figures_nf):

@@ -18,6 +18,15 @@ VIEWS = ("schematic", "extracted")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_SIDES = (("nf_model_db", "model"), ("nf_transistors_db", None))  # None: the run's own view
 FLOW_LIBRARIES = ("slow", "fast")  # the flow bench times each alone and prints both
+# the noise match at 2.45 GHz that lna_sp prints beside the rows, with no limit
+NOISE_FIGURES = (
+    ("nf_sp_db", "NF from the sp analysis, referred to 290 K", "dB"),
+    ("nfmin_db", "NFmin, referred to 290 K", "dB"),
+    ("nf_excess_db", "NF - NFmin", "dB"),
+    ("gamma_opt_mag", "Magnitude of Gamma_opt", ""),
+    ("gamma_opt_deg", "Angle of Gamma_opt", "deg"),
+    ("rn_ohm", "Rn, referred to 290 K", "ohm"),
+)
 NOT_RUN = "not run"
 NOT_JUDGED = "\u2014"
 
@@ -158,13 +167,14 @@ def read_log(path):
 
 
 def read_corner_logs(root, bench):
-    """Figures of one bench at each corner: root/<corner>/spec/<bench>/<corner>/command.log,
-    or root/spec/<bench>/<corner>/command.log. A corner without a log is left out."""
+    """Figures of one bench at each corner, from root/<corner>/spec/<bench>/<corner> or
+    root/spec/<bench>/<corner>: a command's command.log or a deck's run.log. A corner
+    without a log is left out."""
     logs = {}
     for corner in CORNERS:
-        for log in (Path(root) / corner / "spec" / bench / corner / "command.log",
-                    Path(root) / "spec" / bench / corner / "command.log"):
-            if log.is_file():
+        for folder in (Path(root) / corner / "spec" / bench / corner, Path(root) / "spec" / bench / corner):
+            log = next((folder / name for name in ("command.log", "run.log") if (folder / name).is_file()), None)
+            if log is not None:
                 logs[corner] = read_log(log)
                 break
     return logs
@@ -385,6 +395,20 @@ def model_side_rows(spec, logs, view, run):
     return rows
 
 
+def noise_rows(logs, root):
+    """The noise match at each corner from lna_sp's logs, one row a figure."""
+    if not logs:
+        raise TableError(f"{root} holds no lna_sp log at any corner")
+    rows = []
+    for figure, title, unit in NOISE_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            value = log_figure(logs, corner, figure, root)
+            cells.append(NOT_RUN if value is None else number(value))
+        rows.append([f"{title} (``{figure}``)", unit, *cells])
+    return rows
+
+
 # RESTRUCTUREDTEXT
 
 def list_table(title, header, rows, widths):
@@ -399,7 +423,7 @@ def list_table(title, header, rows, widths):
     return lines
 
 
-def render(run_name, run, view, rf, other, schematic_given):
+def render(run_name, run, view, rf, other, schematic_given, noise=()):
     schematic = ("schematic values from signoff sim of lna_sp on the schematic" if schematic_given
                  else "the schematic was not run")
     if view == "schematic":
@@ -414,6 +438,11 @@ def render(run_name, run, view, rf, other, schematic_given):
                         ["Parameter", "Limit", "Unit", *CORNERS, "Worst", "Margin"], rf,
                         [26, 7, 5, 9, 9, 9, 9, 9, 10, 7])
     lines += ["", rf_note, ""]
+    if noise:
+        lines += list_table("Noise match at 2.45 GHz", ["Parameter", "Unit", *CORNERS], list(noise),
+                            [40, 6, 10, 10, 10, 10, 10])
+        lines += ["", f"Values from lna_sp in the {run_name}, {view} view, from ngspice's sp analysis with "
+                  "port sources. They gate nothing.", ""]
     lines += list_table("Bias, test mode, model and logic",
                         ["Parameter", "Limit", "Unit", *CORNERS, "Worst", "Margin", "Source"], other,
                         [26, 6, 4, 6, 6, 6, 6, 6, 12, 6, 8])
@@ -436,7 +465,8 @@ def build(run, view, run_name, schematic=None, limits=LIMITS, config=CONFIG):
     flow_logs = read_corner_logs(run, "flow")
     rf = rf_rows(specs, values, view, schematic_logs, schematic)
     other = other_rows(specs, values, view, model_logs, run, flow_logs)
-    return render(run_name, run, view, rf, other, schematic is not None)
+    noise = noise_rows(read_corner_logs(run, "lna_sp"), run)
+    return render(run_name, run, view, rf, other, schematic is not None, noise)
 
 
 def main(argv=None):

@@ -5,14 +5,14 @@ import re
 import sys
 from pathlib import Path
 
-from ganmatch import design, noise, rf, spice, waves
+from ganmatch import design, noise, rf, spice, trim, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 # The drawn core comes from the netlist that signoff hands over, extracted or as its schematic.
 LEVELS = ["circuits/ganmatch.sp"]
 CORE_PATH = "xdut.xcore"
 Q1_PATH = "xdut.xcore.xlna"
-Q1_NETS = ("xlna_casc", "b1", "e1")  # collector, base and emitter in the extracted core
+Q1_NETS = ("casc", "b1", "e1")  # collector, base and emitter in the extracted core
 
 
 class BenchError(RuntimeError):
@@ -88,16 +88,6 @@ def q1_devices(netlist):
     return devices
 
 
-def core_net(netlist, block, net):
-    """An inner net of the core as ngspice names it: in the flat extraction the
-    block's net is one name (xlna_casc), in the schematic a path (xlna.casc)."""
-    core = core_subcircuit(netlist)
-    if core is None:
-        raise BenchError(f"{netlist} has no core subcircuit")
-    hierarchical = re.search(rf"^{block}\s", core, re.MULTILINE | re.IGNORECASE)
-    return f"{CORE_PATH}.{block}.{net}" if hierarchical else f"{CORE_PATH}.{block}_{net}"
-
-
 def q1_current_lines(netlist, vector="ic_q1"):
     """Control lines that sum Q1's collector current into a vector."""
     lines = [f"let {vector} = 0"]
@@ -124,13 +114,15 @@ def bare_deck(corner, title, body, control, options=""):
     ])
 
 
-def deck(corner, title, control, tone="dc 0"):
+def deck(corner, title, control, tone="dc 0", search=False):
     """The whole analog circuit at the reset code, test mode off. The control
     lines move the sources with alter, so every operating point starts from the
-    last one and no reset redraws anything."""
+    last one and no reset redraws anything. With search, the shared code search
+    runs first and leaves the code in $best_code."""
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     vddd = corner["vddd"]
     code = "floor(v(code)+0.5)"
+    searching = trim.include_line() if search else ""
     trims = "\n".join(f"btrim{bit} trim{bit} 0 v = {vddd:g}*(floor({code}/{2 ** bit}) - 2*floor({code}/{2 ** (bit + 1)}))"
                        for bit in range(design.CODE_BITS))
     return f"""* {title} at {corner['corner']}
@@ -165,6 +157,7 @@ vload src_out 0 dc 0 ac 0
 rload src_out rfout {design.SOURCE_OHM:g} noisy=0
 
 xdut rfin rfout atest vdda vddd 0 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
+{searching}
 
 .control
 {chr(10).join(control)}

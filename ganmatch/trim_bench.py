@@ -10,8 +10,8 @@ def supplies(corner):
     return sorted(set(SUPPLIES) | {corner["vdd"]})
 
 
-def control(corner, target):
-    lines = trim.search_lines(target, corner["vddd"])
+def control(corner):
+    lines = []
     for index, vdd in enumerate(supplies(corner)):
         lines += trim.corner_lines("$best_code", corner, vdd) + ["op"]
         lines += testbench.q1_current_lines(corner["netlist"], f"ic_after_{index}")
@@ -37,14 +37,13 @@ def deviation_pct(current, target):
 
 def main():
     corner = testbench.environment()
-    target_27c = design.target_current_27c()
-    target = design.ptat_target(target_27c, corner["temp"])
-    text = spice.run(testbench.deck(corner, "trim", control(corner, target_27c)), corner["dir"], "trim")
+    target = design.ptat_target(design.target_current_27c(), corner["temp"])
+    text = spice.run(testbench.deck(corner, "trim", control(corner), search=True), corner["dir"], "trim")
     after = [spice.value(text, f"ic_after_{index}") for index in range(len(supplies(corner)))]
     at_corner = after[supplies(corner).index(corner["vdd"])]
-    for line in trim.describe(corner["vddd"], supplies(corner), corner["vdd"]):
+    for line in trim.describe(supplies(corner), corner["vdd"]):
         print(line)
-    print(f"code = {int(spice.value(text, 'best'))}")
+    print(f"code = {int(spice.value(text, 'code'))}")
     print(f"ic_target_ma = {target * 1e3:.4f}")
     print(f"ic_before_ma = {spice.value(text, 'ic_before') * 1e3:.4f}")
     print(f"ic_after_ma = {at_corner * 1e3:.4f}")

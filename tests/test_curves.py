@@ -19,10 +19,10 @@ def make_run(root, samples=20, errors=None, model=False):
     """A signoff run folder with a few rows per file."""
     spec = root / "spec"
     for corner in curves.CORNERS:
-        # v(rfin) 0.55 and v(rfout) 4 forward: S11 = 0.1, S21 = 8
+        # S11 0.1, S12 0.01, S21 8 and S22 -0.1j, as the sp analysis writes them
         folder = spec / "lna_sp" / corner
-        write_wrdata(folder / "forward.txt", [(f, 0.55, 0.0, f, 4.0, 0.0) for f in FREQUENCIES])
-        write_wrdata(folder / "reverse.txt", [(f, 0.005, 0.0, f, 0.55, 0.0) for f in FREQUENCIES])
+        write_wrdata(folder / "s_parameters.txt",
+                     [(f, 0.1, 0.0, f, 0.01, 0.0, f, 8.0, 0.0, f, 0.0, -0.1) for f in FREQUENCIES])
     for corner in ("tt", "slow_hot"):
         for ramp in curves.RAMPS:
             seconds = float(ramp)
@@ -191,6 +191,8 @@ def test_s_parameters_known_answer(tmp_path):
     found = curves.read_s_parameters(make_run(tmp_path))
     assert curves.decibels(found["slow_hot"], 3) == pytest.approx([20 * math.log10(8)] * 3)
     assert curves.decibels(found["slow_hot"], 1) == pytest.approx([-20.0] * 3)
+    assert curves.decibels(found["slow_hot"], 2) == pytest.approx([-40.0] * 3)
+    assert found["tt"][0][4] == pytest.approx(-0.1j)
 
 
 def test_missing_corner_fails(tmp_path):

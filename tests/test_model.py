@@ -114,7 +114,7 @@ def test_extracted_wires_sums_onto_model_nodes(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text(".subckt core b1 e1 c2 vss\n"
                        "Cw0 b1 e1 10f\nCw1 e1 b1 5f\nCw2 b1 vss 20f\nCw3 b1 net_7 1f\n"
-                       "Cw4 xlna_casc vss 3f\nCw5 c2 vss 4f\nXq c b e vss npn13G2\n.ends core\n")
+                       "Cw4 casc vss 3f\nCw5 c2 vss 4f\nXq c b e vss npn13G2\n.ends core\n")
     wires = model.extracted_wires(netlist)
     assert wires["cw_be"] == pytest.approx(15e-15)
     assert wires["cw_b"] == pytest.approx(21e-15)

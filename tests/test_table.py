@@ -99,6 +99,15 @@ def values_csv(extra=()):
     return "\n".join([*lines, *extra]) + "\n"
 
 
+NOISE = {"nf_sp_db": (1.40, 1.26, 2.00, 1.49, 0.99), "nfmin_db": (1.18, 1.02, 1.71, 1.30, 0.80),
+         "nf_excess_db": (0.22, 0.24, 0.29, 0.19, 0.19), "gamma_opt_mag": (0.34, 0.36, 0.38, 0.31, 0.30),
+         "gamma_opt_deg": (-43.8, -40.1, -38.2, -45.0, -47.3), "rn_ohm": (12.1, 11.0, 15.2, 12.9, 10.4)}
+
+
+def noise_log(index):
+    return "".join(f"{name} = {values[index]}\n" for name, values in NOISE.items())
+
+
 @pytest.fixture
 def files(tmp_path):
     (tmp_path / "limits.toml").write_text(LIMITS)
@@ -106,6 +115,10 @@ def files(tmp_path):
     spec = tmp_path / "run" / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text(values_csv())
+    for index, corner in enumerate(table.CORNERS):
+        folder = spec / "lna_sp" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("code = 16\n" + noise_log(index))
     return tmp_path
 
 
@@ -310,3 +323,27 @@ def test_missing_values_fail_the_command(files):
     assert result.returncode != 0
     assert "values.csv is missing" in result.stderr
     assert not (files / "out.rst").exists()
+
+
+def test_noise_match_from_the_deck_logs(files):
+    status, text = generate(files)
+    assert status == 0
+    rows = table_rows(text)
+    assert rows["nfmin_db"][1:] == ["dB", "1.18", "1.02", "1.71", "1.3", "0.8"]
+    assert rows["gamma_opt_deg"][2] == "-43.8"
+    assert rows["nf_excess_db"][4] == "0.29"
+
+
+def test_noise_match_without_a_figure_fails(files, capsys):
+    (files / "run" / "spec" / "lna_sp" / "slow_hot" / "run.log").write_text("nf_sp_db = 2.0\n")
+    status, _ = generate(files)
+    assert status == 1
+    assert "holds no 'nfmin_db = number'" in capsys.readouterr().err
+
+
+def test_noise_match_without_lna_sp_fails(files, capsys):
+    import shutil
+    shutil.rmtree(files / "run" / "spec" / "lna_sp")
+    status, _ = generate(files)
+    assert status == 1
+    assert "holds no lna_sp log" in capsys.readouterr().err

@@ -29,7 +29,7 @@ def test_unexpected_error_is_not_swallowed():
 
 def lna(count):
     units = "\n".join(f"xq1_{index:03d} casc b1 e1 vss npn13G2" for index in range(1, count + 1))
-    return f".subckt lna b1 e1 ed c2 vcas b3 vcas_t c4 vss\n{units}\n.ends lna\n"
+    return f".subckt lna b1 e1 ed c2 vcas b3 vcas_t c4 vss casc rep re3_01\n{units}\n.ends lna\n"
 
 
 def test_q1_devices_names_the_inner_transistors(tmp_path):
@@ -56,12 +56,12 @@ def test_environment_outside_signoff_fails(monkeypatch):
 
 
 def extracted_core(count):
-    units = "\n".join(f"X{index + 200} xlna_casc b1 e1 vss npn13g2 nx=1" for index in range(count))
+    units = "\n".join(f"X{index + 200} casc b1 e1 vss npn13g2 nx=1" for index in range(count))
     return (".subckt core vdda vss vbp b1 e1 c2\n"
             f"{units}\n"
-            "X7 c2 vcas xlna_casc vss npn13g2 nx=1\n"
-            "X8 vb xmirror_base xmirror_emitter vss npn13g2 nx=1\n"
-            "X9 vb xmirror_base xmirror_emitter vss npn13g2 nx=1\n"
+            "X7 c2 vcas casc vss npn13g2 nx=1\n"
+            "X8 vb xmirror_base qref_emitter vss npn13g2 nx=1\n"
+            "X9 vb xmirror_base qref_emitter vss npn13g2 nx=1\n"
             "X10 vss vss vss vss npn13g2 nx=1\n"
             "Cw0 b1 e1 3.1e-14\n"
             ".ends core\n")
@@ -88,28 +88,3 @@ def test_q1_devices_in_the_core_schematic(tmp_path):
     core = ".subckt core vdda vss b1 e1\nxlna b1 e1 ed c2 vcas fb3 vcas_t c4 vss lna\n.ends core\n"
     netlist.write_text(core + lna(100))
     assert testbench.q1_devices(netlist)[-1] == "q.xdut.xcore.xlna.xq1_100.qnpn13g2"
-
-
-def test_qref_devices_follow_the_netlist(tmp_path):
-    from ganmatch import startup
-
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(extracted_core(100))
-    assert startup.qref_devices(netlist) == ["q.xdut.xcore.x8.qnpn13g2", "q.xdut.xcore.x9.qnpn13g2"]
-    netlist.write_text(lna(100))
-    assert startup.qref_devices(netlist)[0] == "q.xdut.xcore.xmirror.xqref1.qnpn13g2"
-
-
-def test_core_net_follows_the_netlist(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(extracted_core(100))
-    assert testbench.core_net(netlist, "xlna", "casc") == "xdut.xcore.xlna_casc"
-    netlist.write_text(".subckt core vdda vss b1 e1\nxlna b1 e1 ed c2 vcas fb3 vcas_t c4 vss lna\n.ends core\n")
-    assert testbench.core_net(netlist, "xlna", "rep") == "xdut.xcore.xlna.rep"
-
-
-def test_core_net_without_a_core_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(lna(100))
-    with pytest.raises(testbench.BenchError):
-        testbench.core_net(netlist, "xlna", "casc")

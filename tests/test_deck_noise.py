@@ -1,0 +1,77 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ganmatch import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# A matched pad of power loss 4 at temperature T has F = 1 + 3 T / 290.
+PAD = {-40: 5.33, 27: 6.13, 85: 6.73}
+
+
+def noise_lines(deck):
+    """The control lines of a deck from its noise analysis up to its stability sweep."""
+    text = (ROOT / deck).read_text()
+    start = re.search(r"^noise v\(rfout\) vp1 .*$", text, re.MULTILINE)
+    stop = re.search(r"^\* STABILITY", text, re.MULTILINE)
+    if not start or not stop or stop.start() < start.start():
+        raise AssertionError(f"{deck} has no noise analysis before its stability sweep")
+    return text[start.start():stop.start()]
+
+
+def pad(tmp_path, temp_c, lines):
+    """The lines run on a 50 ohm pad of power loss 4 between two port sources."""
+    deck = "\n".join([
+        "* matched pad of 6.02 dB",
+        f".temp {temp_c}",
+        "r1 rfin mid 16.666667",
+        "r2 mid 0 66.666667",
+        "r3 mid rfout 16.666667",
+        "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
+        "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+        ".control",
+        f"set corner_temp = {temp_c}",
+        lines,
+        ".endc",
+        ".end",
+        "",
+    ])
+    (tmp_path / "pad.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    text = result.stdout + result.stderr
+    assert not re.search(r"^Error", text, re.MULTILINE), text[-2000:]
+    return spice.values(text)
+
+
+@pytest.mark.parametrize("temp_c, expected", PAD.items())
+def test_lna_sp_reads_the_pad_at_each_temperature(tmp_path, temp_c, expected):
+    found = pad(tmp_path, temp_c, noise_lines("benches/lna_sp.sp"))
+    assert found["nf_db"] == pytest.approx(expected, abs=0.005)
+    assert found["nf_sp_db"] == pytest.approx(expected, abs=0.005)
+    # a pad's noise match is its power match
+    assert found["nfmin_db"] == pytest.approx(expected, abs=0.005)
+    assert found["gamma_opt_mag"] == pytest.approx(0, abs=1e-3)
+    assert found["s21_min_db"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_the_pad_is_no_amplifier(tmp_path):
+    # the sign of the noise excess: a lossy pad reads above 0 dB at any temperature
+    found = pad(tmp_path, -40, noise_lines("benches/lna_sp.sp"))
+    assert found["nf_db"] > 5 and found["nf_excess_db"] == pytest.approx(0, abs=0.005)
+
+
+def test_a_deck_without_its_noise_analysis_is_refused(tmp_path):
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text((ROOT / "benches/lna_sp.sp").read_text().replace("noise v(rfout) vp1", "noise v(rfout) vsrc"))
+    with pytest.raises(AssertionError, match="no noise analysis"):
+        noise_lines(garbled)
+
+
+def test_rn_is_referred_to_290_kelvin(tmp_path):
+    # a pad's noise resistance grows with its own temperature once referred to 290 K
+    cold = pad(tmp_path, -40, noise_lines("benches/lna_sp.sp"))["rn_ohm"]
+    hot = pad(tmp_path, 85, noise_lines("benches/lna_sp.sp"))["rn_ohm"]
+    assert hot / cold == pytest.approx(358.15 / 233.15, rel=1e-3)
