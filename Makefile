@@ -12,7 +12,7 @@ corners_all := tt slow_cold slow_hot fast_hot fast_cold
 CORNER_NAMES := tt slow fast slow_cold slow_hot fast_hot fast_cold all
 CORNERS = $(if $(CORNER),$(or $(corners_$(CORNER)),$(error CORNER=$(CORNER) is not one of $(CORNER_NAMES))),$(error CORNER is missing: give one of $(CORNER_NAMES)))
 
-.PHONY: all build size sim trim testmode whole startup line mount case test pytest signoff clean
+.PHONY: all build size sim trim testmode whole startup line mount stability case test pytest signoff clean
 
 all: build
 	signoff sim $(CONFIG) lna_sp whole --corner tt --samples 0
@@ -88,6 +88,9 @@ startup: build
 
 mount: build
 	$(call each_corner,mount,$(CORNERS))
+
+stability: build
+	$(call each_corner,mount_stability,$(CORNERS))
 
 # One bench at every corner, five at a time, each in its own folder with its log.
 # A failed corner is said and the others go on, so their records are kept.

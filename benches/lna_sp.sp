@@ -28,13 +28,14 @@ rforce force atest 100
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
+xdut rfin rfout atest vdda vddd 0 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
+
 * RFEED UNIT
 * One rppd unit of the Rfeed group, which is one unit in all, at the same corner.
-* Q1's base current is the drop across Rfeed over this resistance.
+* Q1's base current is the drop across Rfeed over this resistance. It stands
+* after the part, so that a mismatch sample draws the part as the other benches do.
 iunit 0 unit dc 5u
 xunit unit 0 0 rppd w=0.5u l=9.42u b=0
-
-xdut rfin rfout atest vdda vddd 0 0 trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
 
 .include benches/search.inc
 
@@ -101,6 +102,9 @@ echo "mu_wide_min = $&mu_wide_min"
 * Where abs(S21) is at most 1, mu can sit just above 1 only because the output
 * coil is nearly lossless; where the amplifier has gain it must stand clear.
 let gain = mag(S_2_1) gt 1
+if vecmax(gain) eq 0
+  echo "error: abs(S21) exceeds 1 nowhere from 0.1 to 20 GHz"
+end
 let mu_gain_band_min = vecmin(mu + 1e6 * (1 - gain))
 let gain_band_low_ghz = vecmin(frequency + 1e12 * (1 - gain)) / 1e9
 let gain_band_high_ghz = vecmax(frequency * gain) / 1e9

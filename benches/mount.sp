@@ -1,4 +1,4 @@
-* mount: the whole circuit on the reference mount, trim search, RF cases and kicks
+* mount: whole circuit on the reference mount at its trimmed code, band figures and kicks
 .include circuits/ganmatch.sp
 * a 1 Tohm shunt on every node keeps the long rppd chains from a singular matrix
 .option rshunt=1e12
@@ -52,6 +52,7 @@ cpad_in rfin dvss 80f
 cpad_out rfout dvss 80f
 
 * REGISTER OUTPUTS, HELD STATIC
+* The code is a voltage, so the search steps it with alter.
 vcode code 0 dc 16
 rcode code 0 1k
 btrim0 trim0 0 v = {vddd}*(floor(floor(v(code)+0.5)/1) - 2*floor(floor(v(code)+0.5)/2))
@@ -62,27 +63,23 @@ btrim4 trim4 0 v = {vddd}*(floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+
 vpath path_en 0 dc 0
 vdump dump_n 0 dc 0
 
-* CORNER READ-BACK
-* The control section reads the corner's logic supply and temperature from these.
-vlevel level 0 dc {vddd}
-rlevel level 0 1meg
-btemp tnode 0 v = temper
-rtemp tnode 0 1meg
-
 * TESTER ON ATEST
 vforce force 0 dc 1.5
 rforce force atest 100
 
-* RF SOURCE AND LOAD
-* Each port is 50 ohm for the RF cases. For the kicks the 50 ohm opens and the
-* port is left open, shorted or on 1 nH.
-vsrc src_in 0 dc 0 ac 1
-rsrc src_in rfin 50
+* RF PORTS
+* Port sources are noiseless, and so is their 50 ohm. A port source keeps its z0
+* in a transient, so each reaches its pad through a link that the kicks open.
+vp1 port_in 0 dc 0 ac 1 portnum 1 z0 50
+rlink_in port_in rfin 1m noisy=0
+vp2 port_out 0 dc 0 ac 0 portnum 2 z0 50
+rlink_out port_out rfout 1m noisy=0
+
+* PORT CASES FOR THE KICKS
+* open at 1 Tohm until a kick shorts a pad or puts it on 1 nH
 rin_short rfin 0 1e12
 lin_coil rfin in_coil 1n
 rin_coil in_coil 0 1e12
-vload src_out 0 dc 0 ac 0
-rload src_out rfout 50 noisy=0
 rout_short rfout 0 1e12
 lout_coil rfout out_coil 1n
 rout_coil out_coil 0 1e12
@@ -93,127 +90,113 @@ ikick 0 dvssrf dc 0 pulse(0 1m 1n 10p 10p 40p 1)
 
 xdut rfin rfout atest dvdda dvddd dvss dvssrf trim0 trim1 trim2 trim3 trim4 path_en dump_n ganmatch
 
+.include benches/search.inc
+
 .control
-set noaskquit
 
-* CORNER
-op
-let corner_temp = v(tnode)
-let corner_vdd = v(bvdda)
-let corner_vddd = v(level)
-set corner_temp = $&corner_temp
-set corner_vdd = $&corner_vdd
-set corner_vddd = $&corner_vddd
-echo "corner at $corner_temp C, VDDA $corner_vdd V, VDDD $corner_vddd V"
-
-* TRIM SEARCH
-* As the tester trims: 27 C, VDDA 1.80 V, mode 01 with ATEST at 1.5 V. Five
-* halvings find the highest code whose 50 times the pin current stays at or
-* below the target, then the nearer of it and the next code is kept. The target
-* is make size's current at 27 C for this circuit.
-set target = 5.0431e-3
-alter @vpath[dc] = $corner_vddd
-alter @vdump[dc] = $corner_vddd
-alter @vvdda[dc] = 1.8
-option temp = 27
-set code_low = 0
-set code_high = 31
-repeat 5
-  let code_mid = floor(($code_low + $code_high + 1) / 2)
-  set code_mid = $&code_mid
-  alter @vcode[dc] = $code_mid
-  op
-  let pin = -50*i(vforce)
-  if pin <= $target
-    set code_low = $code_mid
-  else
-    let code_next = $code_mid - 1
-    set code_high = $&code_next
-  end
-end
-alter @vcode[dc] = $code_low
-op
-let miss = abs(-50*i(vforce) - $target)
-set miss_low = $&miss
-let code_up = $code_low + 1 - ($code_low >= 31)
-set code_up = $&code_up
-alter @vcode[dc] = $code_up
-op
-let miss = abs(-50*i(vforce) - $target)
-let best = $code_low
-if miss < $miss_low
-  let best = $code_up
-end
-set best_code = $&best
-echo "code = $best_code"
-
-* RF CASES
-* Every bond at 0.25 and 0.75 nH for NF, S21 and S11 over the band, then at 0
-* and 1 nH for mu over 0.1 to 20 GHz. Each analysis makes its own operating
-* point, which takes several seconds at the hot corners, so the band cases
-* drive the input alone: S21 and S11 need no reverse sweep.
-alter @vcode[dc] = $best_code
-alter @vpath[dc] = 0
-alter @vdump[dc] = 0
-alter @vvdda[dc] = $corner_vdd
-option temp = $corner_temp
+* BAND CASES
+* Every bond at 0.25 and at 0.75 nH. The noise figure is the .noise estimate
+* at 2.45 GHz. sp refers NF and NFmin to the circuit temperature, so they are
+* taken to 290 K and printed beside it.
+let t_kelvin = $corner_temp + 273.15
+set t_kelvin = $&t_kelvin
+set nf_worst = -1e9
+set s21_worst = 1e9
+set s11_worst = -1e9
+set nf_sp_worst = -1e9
+* each case names the bond in hundredths of a nH
 foreach case 025 075
-  if $case = 025
-    set bond = 0.25n
-  else
-    set bond = 0.75n
-  end
+  let bond = $case * 1e-11
+  set bond = $&bond
   foreach wire lb_rf1 lb_rf2 lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_ss2 lb_ss3
     alter $wire = $bond
   end
-  ac lin 11 2.4e9 2.5e9
-  wrdata forward_$case v(rfin) v(rfout)
-  noise v(rfout) vsrc lin 1 2.45e9 2.45e9
-  wrdata noise_$case inoise_spectrum
-end
-foreach case 000 100
-  if $case = 000
-    set bond = 1e-15
-  else
-    set bond = 1n
+
+  noise v(rfout) vp1 lin 1 2.45e9 2.45e9
+  let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * boltz * 290 * 50))
+  echo "nf_db_$case = $&nf_db"
+  if nf_db gt $nf_worst
+    set nf_worst = $&nf_db
   end
-  foreach wire lb_rf1 lb_rf2 lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_ss2 lb_ss3
-    alter $wire = $bond
+
+  sp lin 11 2.4e9 2.5e9 1
+  let s21_min_db = vecmin(db(S_2_1))
+  let s11_max_db = vecmax(db(S_1_1))
+  let nf_sp_db = 10 * log10(1 + (10^(real(NF[5]) / 10) - 1) * $t_kelvin / 290)
+  let nfmin_db = 10 * log10(1 + (10^(real(NFmin[5]) / 10) - 1) * $t_kelvin / 290)
+  echo "nf_sp_db_$case = $&nf_sp_db"
+  echo "nfmin_db_$case = $&nfmin_db"
+  echo "s21_min_db_$case = $&s21_min_db"
+  echo "s11_max_db_$case = $&s11_max_db"
+  if nf_sp_db gt $nf_sp_worst
+    set nf_sp_worst = $&nf_sp_db
   end
-  ac lin 200 0.1e9 20e9
-  wrdata forward_$case v(rfin) v(rfout)
-  alter @vsrc[acmag] = 0
-  alter @vload[acmag] = 1
-  ac lin 200 0.1e9 20e9
-  wrdata reverse_$case v(rfin) v(rfout)
-  alter @vsrc[acmag] = 1
-  alter @vload[acmag] = 0
+  if s21_min_db lt $s21_worst
+    set s21_worst = $&s21_min_db
+  end
+  if s11_max_db gt $s11_worst
+    set s11_worst = $&s11_max_db
+  end
 end
+echo "nf_db = $nf_worst"
+echo "nf_sp_db = $nf_sp_worst"
+echo "s21_min_db = $s21_worst"
+echo "s11_max_db = $s11_worst"
 
 * KICKS
-* At the nominal mount, with the 50 ohm ports opened. Each run starts from the
-* operating point, and the tank voltage and the base are kept.
-foreach wire lb_rf1 lb_rf2 lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_ss2 lb_ss3
-  alter $wire = 0.5n
-end
-alter rsrc = 1e12
-alter rload = 1e12
-* port 1 open, 2 shorted, 3 on 1 nH
-foreach port 1 2 3
-  if $port = 2
+* Bonds at 0.5 nH and the ports' links opened, each case from its own operating
+* point. The ringing is half the peak-to-peak swing at 7 to 9 ns over that at 1.1
+* to 3.1 ns, for the tank voltage and for Q1's base.
+* Each case starts with a reset, which rebuilds the circuit and drops every
+* alter, so the trimmed code is set again. An analysis that follows a transient
+* makes ngspice-45 retemper the models with CKTtime above 0, and its mutual
+* inductors then write to freed memory, which crashed the second kick at some
+* corners.
+set kick_worst = -1e9
+foreach case 1 2 3
+  reset
+  alter @vcode[dc] = $best_code
+  foreach wire lb_rf1 lb_rf2 lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_ss2 lb_ss3
+    alter $wire = 0.5n
+  end
+  alter rlink_in = 1e12
+  alter rlink_out = 1e12
+  if $case = 1
+    set ports = open
+  end
+  if $case = 2
+    set ports = shorted
     alter rin_short = 1e-3
     alter rout_short = 1e-3
   end
-  if $port = 3
-    alter rin_short = 1e12
-    alter rout_short = 1e12
+  if $case = 3
+    set ports = coil
     alter rin_coil = 1e-3
     alter rout_coil = 1e-3
   end
+  save xdut.c2 dvdda xdut.b1 dvssrf @rlink_in[i] @rlink_out[i]
   tran 5p 9n 0 5p
   let tank = v(xdut.c2) - v(dvdda)
   let base = v(xdut.b1) - v(dvssrf)
-  wrdata kick_$port tank base
+  meas tran tank_pp_first pp tank from=1.1n to=3.1n
+  meas tran tank_pp_last pp tank from=7n to=9n
+  meas tran base_pp_first pp base from=1.1n to=3.1n
+  meas tran base_pp_last pp base from=7n to=9n
+  let tank_ratio = tank_pp_last / tank_pp_first
+  let base_ratio = base_pp_last / base_pp_first
+  let port_in_a = vecmax(abs(@rlink_in[i]))
+  let port_out_a = vecmax(abs(@rlink_out[i]))
+  echo "kick_tank_ratio_$ports = $&tank_ratio"
+  echo "kick_base_ratio_$ports = $&base_ratio"
+  echo "kick_port_in_a_$ports = $&port_in_a"
+  echo "kick_port_out_a_$ports = $&port_out_a"
+  if tank_ratio gt $kick_worst
+    set kick_worst = $&tank_ratio
+  end
+  if base_ratio gt $kick_worst
+    set kick_worst = $&base_ratio
+  end
 end
+echo "kick_ratio = $kick_worst"
 .endc
 .end

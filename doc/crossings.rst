@@ -100,7 +100,7 @@ names.
 Supply order
 ------------
 
-The ``supplies`` bench (``ganmatch/supplies.py``) ramps each supply from 0 V
+The ``supplies`` bench (``benches/supplies.sp``) ramps each supply from 0 V
 to its corner value in 10 us, one 100 us after the other, in both orders
 (``vdda_first``, ``vddd_first``). The register outputs are held at their reset
 state (code 16, path_en and dump_n low) through the kit buffers on VDDD. The
@@ -146,6 +146,16 @@ each in its own folder under ``build/crossings``, and writes the table to
 a limit, or if the circuits, benches or configurations change while it runs. A
 run that fails or cannot run is listed as failed. Every value is from the
 extracted core with the other blocks as schematic.
+
+The table below comes from the benches as they were before they became plain
+decks, and ``make crossings`` has not been run on the decks. The decks
+reproduce those benches at the locked corners within the bounds given in the
+datasheet (Verification, Agreement of the decks), with one exception in this
+table's benches: the supply-order deck runs at a reltol of 1e-4, which resolves
+the 10 ns spike of VDDD's current as the shifters flip, so ``iddd_max_ua``
+reads 0.165 uA at tt and 0.129 uA at slow_cold against 0.139 and 0.102 uA
+below (``signoff sim crossings/crossings.toml supplies``, extracted core),
+against a limit of 100 uA.
 
 .. list-table::
    :header-rows: 1

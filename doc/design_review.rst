@@ -63,7 +63,8 @@ Findings of the first review
        is undefined.
      - major
      - t0 = ramp min(1.71, vdd)/vdd.
-     - ``tests/test_waves.py::test_origin_known_answers``; the ``startup``
+     - ``benches/startup.sp`` (the ``t0`` parameter);
+       ``tests/test_curves.py::test_origin_known_answers``; the ``startup``
        row at four ramps and five corners.
    * - R6
      - With a 1 ms ramp VDDA still rises 0.18 V after t0 at the fast
@@ -138,8 +139,9 @@ Cases from the second review
      - Settling is judged against the conducting-state current of a separate
        run in which the pair's base is forced on, and a conducting state far
        from its design value fails the run.
-     - ``startup`` bench; ``tests/test_waves.py`` (a flat leakage against a
-       far reference reads as never settled).
+     - ``startup`` bench, which gives no figure when the held state lies
+       outside 0.6 to 1.5 times Qref's design current;
+       ``tests/test_trim.py`` ties that design current to the search's target.
 
 Cases from the review of the first cut
 --------------------------------------
@@ -307,7 +309,7 @@ the README.
        error figures mean; testmode prints the pin current, Ic and each frame
        it loaded.
      - ``tests/test_make.py``, ``tests/test_trim.py`` and
-       ``tests/test_testmode.py``.
+       ``benches/testmode.sp``.
    * - N5
      - Documents disagreed or named no run.
      - minor
@@ -343,6 +345,101 @@ dummy segment at each end, all in the schematic and matched by LVS.
 The bias loop (the DAC into vb, Qref through Rref, Cdec on vb) shows no
 peaking on the extracted core at tt, slow_hot and fast_cold: the ``bias_loop``
 row of ``signoff/core.toml`` reads 0 dB.
+
+Cases from the review of the mount and of the plan for the decks
+----------------------------------------------------------------
+
+The mount was reviewed on the extracted core, and the plan for the decks was
+reviewed against ngspice's own sources for the sp analysis and the port
+source. The cases below are those that the move to plain decks answers. The
+others of that review, on the Cbyp bank's inductance, the grounds, the RF
+bonds, the ratings and large signal, are open and listed in
+``signoff/pending``. Figures are from the benches named in the last column,
+on the extracted core, in the run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H6
+     - CI took 1880 s against 1800 s before the band and the drawn blocks add
+       runs: testmode 3612 CPU s (25 transients through the register), whole
+       1933, trim 1348, startup 761, mount 663, iip3 524 (the longest run).
+     - major
+     - testmode loads only the two frames its figures need and steps at most
+       20 ns; whole reads the tone over 24 cycles after a 10 ns lead with
+       breakpoints only in the tone; iip3 reads its products by fft over one
+       100 ns period; the mount's stability cases are a short deck of their
+       own (H7, P10).
+     - The CPU seconds of every bench in the README, from the run folders, and
+       the times that ``.ci/run`` prints for each configuration.
+   * - H7
+     - Ten of eleven benches were Python commands writing decks as strings,
+       with S-parameters and the noise figure formed in Python from ac sweeps.
+     - major
+     - Every transistor bench but the trim search and the model is a plain
+       deck in ``benches/``. The code search is one file,
+       ``benches/search.inc``, which every deck with a search and both
+       commands include. RF figures come from ngspice's sp analysis on port
+       sources, and lna_sp prints the .noise estimate and the sp analysis's NF
+       side by side.
+     - ``tests/test_trim.py`` (the search on a stand-in, its target against
+       ``make size``, its inclusion by the trim bench); ``nf_db`` and
+       ``nf_sp_db`` of lna_sp at the five corners.
+   * - H8
+     - The noise match was not reported: NF sat 0.22 dB above NFmin at tt
+       (abs(Gamma_opt) 0.34).
+     - minor
+     - lna_sp prints NFmin, Rn, Gamma_opt and NF - NFmin at 2.45 GHz, and the
+       datasheet tabulates them at the five corners. The attempt to move
+       Gamma_opt toward the centre is open (``signoff/pending``).
+     - Datasheet, Noise match at 2.45 GHz; ``tests/test_table.py``.
+   * - P6
+     - A port source is noiseless, so the old formula, which subtracts the
+       source's noise, reads -4.6 dB at tt.
+     - major
+     - With port sources F = 1 + inoise^2 / (4 k 290 K 50 ohm), nothing
+       subtracted.
+     - ``tests/test_deck_noise.py`` runs lna_sp's own lines on a matched pad
+       of power loss 4: 5.33, 6.13 and 6.73 dB at -40, 27 and 85 C.
+   * - P7
+     - The sp analysis refers NF, NFmin and Rn to the circuit temperature.
+     - major
+     - The deck takes them to 290 K by F290 = 1 + (Fsp - 1) T/290 and Rn
+       T/290.
+     - The same pad test for ``nf_sp_db`` and ``nfmin_db``, and Rn in
+       proportion to the pad's temperature; ``nf_sp_db`` equals ``nf_db``
+       within 0.0002 dB at the five corners.
+   * - P8
+     - A fixed frame file would judge the slow and fast corners at the wrong
+       bias, and a search on the register's deck climbs to code 31.
+     - major
+     - whole and testmode search on static pins with ATEST forced through
+       its 100 ohm, then load the code found through the register, the
+       frame's bits formed in the deck from the code. Each prints
+       ``code_loaded`` beside ``code`` and gives no figure when they differ.
+     - ``whole`` and ``testmode`` at every corner; a forced wrong code voided
+       the run.
+   * - P9
+     - A port source keeps its z0 in a transient, so the kicks' open ports
+       would be 50 ohm.
+     - major
+     - The port sources reach the pads through 1 mohm links, opened to 1e12
+       ohm for the kicks, which run on plain elements.
+     - ``mount`` prints each port's current during each kick (below 1e-12 A).
+   * - P10
+     - 1500 s is out of reach while two faults rerun the long mount deck.
+     - blocker for the budget
+     - ``mount_stability`` holds the code search and mu over 0.1 to 20 GHz
+       with every bond at 0 and 1 nH, and the mount faults aim at it. The long
+       deck keeps NF, S21, S11 and the kicks.
+     - Faults ``decoupling_undamped`` (mu -0.93 to -0.98 at the five corners)
+       and ``vssrf_strap`` on ``mount_stability``; the times in the README.
 
 Register sequences found by the logic testbench
 -----------------------------------------------

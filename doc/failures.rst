@@ -257,3 +257,50 @@ CI over 1800 s with the mount bench
   the input alone (S11 and S21 need no reverse sweep), and mu is swept in 100
   MHz steps. The deck then makes 11 operating points, 226 s at slow_hot and
   64 s at tt alone, and CI took 1672 s (spec 1119 s, faults 502 s).
+
+Inner nets of the core not found in the extracted view
+  Symptom: the first lna_sp deck stopped on the extracted core with "RHS
+  v(xdut.xcore.xlna.casc) invalid", while it ran on the schematic. Cause:
+  signoff renames a flat cell's inner nets (x1.n to x1_n) only where the deck
+  itself instantiates that cell, and the core sits inside ganmatch, so the
+  extracted net kept the name xlna_casc. Fix: Q1's collector, the replica's
+  collector and emitter and Qref's emitter are nets of the core's own level
+  in the schematic (casc, rep, re3, qref_emitter), which both views name
+  alike. The extraction and LVS are unchanged.
+
+Comparison in the control language wrote a file
+  Symptom: the gain band of the first lna_sp deck read from -6714 to 19 GHz.
+  Cause: in ``let gain = mag(S_2_1) > 1`` ngspice takes ``>`` as a
+  redirection, so the vector was written to a file named 1 and the mask was
+  never made. Fix: the operators gt, lt, ge and le in every deck and in the
+  shared search.
+
+Register dead after the search's operating points
+  Symptom: with the search run on the register's deck, the register's outputs
+  stayed at 0 in the transient and ngspice printed "This VVP simulation has
+  already run and can not be reused". Cause: the Icarus runtime behind
+  d_cosim runs once in an ngspice process, in the first analysis that holds
+  the register, and neither relays nor a reset revive it. Fix: the whole and
+  testmode decks search on static pins with the register left out by
+  ``.if (serial == 0)``, then take the code with ``alterparam`` and ``reset``,
+  which keep the run's mismatch draw, and load it through the register in the
+  transient.
+
+Mount deck crashed after its first kick
+  Symptom: the second or third kick of the mount deck ended in a malloc abort,
+  a segmentation fault or a bus error at fast_cold, slow_hot and fast_hot.
+  Cause: in ngspice-45 the coupled bonds' mutual inductors free their
+  bookkeeping without clearing the inductors' pointers to it, and every
+  analysis after a transient writes through those pointers (valgrind found
+  4728 errors in that sequence). Saving the port source's current in a
+  transient did the same. Fix: each kick starts with a reset and sets the code
+  and the alters again, and the port currents are read from the 1 mohm links
+  (``@rlink_in[i]``). The resets cost about 80 s at slow_hot (188 s in all).
+
+Whole bench's gain read low with a breakpoint marker
+  Symptom: with breakpoints every 10, 20 and 40 ps through the tone, the gain
+  at tt read 17.701, 17.666 and 17.596 dB, against 17.740 dB with a plain 5 ps
+  step cap. Cause: each breakpoint restarts the integration at first order,
+  which damps the tank. A step cap over the whole 7.7 us run was far too slow.
+  Fix: none needed for the row (13 dB). The deck keeps 10 ps, 0.035 dB low,
+  and the old PWL tone read 0.053 dB low.

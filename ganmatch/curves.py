@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
-from ganmatch import rf, spice, startup, testbench
+from ganmatch import rf, spice, testbench
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
 RAMPS = ("1e-06", "1e-05", "0.0001", "0.001")
@@ -149,6 +149,14 @@ def read_startup(folder):
         raise CurveError(str(error)) from None
 
 
+def origin(ramp, vdd, passing=1.71):
+    """When VDDA passes 1.71 V, or the end of the ramp where it never does, as the
+    startup deck takes t0."""
+    if not ramp > 0 or not vdd > 0:
+        raise CurveError(f"ramp {ramp!r} s and supply {vdd!r} V must be positive")
+    return ramp * min(passing, vdd) / vdd
+
+
 def from_origin(rows, t0):
     """The points at and after t0, with t0 as the new time origin."""
     shifted = [(t - t0, current) for t, current in rows if t >= t0]
@@ -164,14 +172,14 @@ def read_startups(run, corner, vdd):
         folder = Path(run) / "spec" / "startup" / f"{corner}_ramp_{ramp}"
         if not folder.is_dir():
             raise CurveError(f"{folder} is missing")
-        curves[ramp] = from_origin(read_startup(folder), startup.origin(float(ramp), vdd))
+        curves[ramp] = from_origin(read_startup(folder), origin(float(ramp), vdd))
     return curves
 
 
 def read_testpin(run, samples):
     """Signed test-pin error at 1.4 V of every mismatch sample at tt, in percent."""
     folder = Path(run) / "spec" / "testmode"
-    return [log_value(folder / f"tt_sample_{sample}" / "command.log", "err_1v4_pct") for sample in range(1, samples + 1)]
+    return [log_value(folder / f"tt_sample_{sample}" / "run.log", "err_1v4_pct") for sample in range(1, samples + 1)]
 
 
 def read_nf_transistors(run):

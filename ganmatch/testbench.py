@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from ganmatch import design, noise, rf, spice, trim, waves
+from ganmatch import design, noise, rf, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 # The drawn core comes from the netlist that signoff hands over, extracted or as its schematic.
@@ -19,7 +19,7 @@ class BenchError(RuntimeError):
     pass
 
 
-FAILURES = (BenchError, spice.SpiceError, waves.WaveError, rf.RfError, noise.NoiseError, ValueError)
+FAILURES = (BenchError, spice.SpiceError, rf.RfError, noise.NoiseError, ValueError)
 
 
 def run(main, name):

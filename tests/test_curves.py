@@ -31,7 +31,7 @@ def make_run(root, samples=20, errors=None, model=False):
                          [(t, 2e-4 * min(1.0, t / seconds)) for t in times])
     errors = errors or [(-1) ** sample * 0.1 * sample for sample in range(1, samples + 1)]
     for sample, error in enumerate(errors, 1):
-        log = spec / "testmode" / f"tt_sample_{sample}" / "command.log"
+        log = spec / "testmode" / f"tt_sample_{sample}" / "run.log"
         log.parent.mkdir(parents=True)
         log.write_text(f"err_1v4_pct = {error:.3f}\nerr_1v6_pct = 9.999\n")
     if model:
@@ -146,6 +146,19 @@ def test_intercept_of_the_cases():
 def test_intercept_with_im3_above_the_tone_fails():
     with pytest.raises(curves.CurveError):
         curves.intercept([(-40.0, 20.0, -20.0, -10.0)])
+
+
+def test_origin_known_answers():
+    # typical and fast supplies pass 1.71 V during the ramp, slow ones only at its end
+    assert curves.origin(1e-3, 1.80) == pytest.approx(0.95e-3)
+    assert curves.origin(1e-3, 1.89) == pytest.approx(1e-3 * 1.71 / 1.89)
+    assert curves.origin(1e-6, 1.71) == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("ramp, vdd", [(0.0, 1.8), (-1e-6, 1.8), (1e-6, 0.0)])
+def test_origin_rejects_nonsense(ramp, vdd):
+    with pytest.raises(curves.CurveError):
+        curves.origin(ramp, vdd)
 
 
 def test_origin_shift_of_a_known_ramp():

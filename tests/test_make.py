@@ -43,6 +43,7 @@ def test_size_case(case):
     (["-n", "sim"], "CORNER is missing"),
     (["-n", "sim", "CORNER=typical"], "CORNER=typical is not one of"),
     (["-n", "mount"], "CORNER is missing"),
+    (["-n", "stability"], "CORNER is missing"),
 ])
 def test_corner_targets_need_a_corner(words, message):
     result = make(*words)
@@ -77,6 +78,7 @@ def stand_in(tmp_path):
     ("startup", "startup", ["CORNER=tt", "tt"]),
     ("line", "line", ["CORNER=fast", "fast_hot", "fast_cold"]),
     ("mount", "mount", ["CORNER=fast", "fast_hot", "fast_cold"]),
+    ("stability", "mount_stability", ["CORNER=slow_cold", "slow_cold"]),
     ("testmode", "testmode", [None, "tt"]),
 ])
 def test_each_corner_is_announced_before_its_run(stand_in, target, bench, corners):

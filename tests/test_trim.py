@@ -117,3 +117,9 @@ def test_description_names_both_figures():
     assert lines[2].startswith("ic_deviation_pct is the signed") and lines[2].endswith("VDDA 1.80 V")
     # no line reads as a figure
     assert all(" = " not in line for line in lines)
+
+
+def test_startup_judges_its_held_state_by_the_same_target():
+    text = (trim.ROOT / "benches" / "startup.sp").read_text()
+    found = re.search(r"^let iref_design = (\S+) / 25 \* \(\$temp \+ 273\.15\) / 300\.15$", text, re.MULTILINE)
+    assert found and float(found.group(1)) == TARGET
