@@ -16,7 +16,9 @@
 * TIMING
 * The first frame loads the code in mode 00, the second enters mode 01 with the
 * same code. ATEST is at 1.4 V until low_end and at 1.6 V until high_end, each
-* read as the mean of its last 200 ns.
+* read as the mean of its last 200 ns. Then the tester pulls ATEST to 0.9 V,
+* where Q4 saturates, and opens its relay, so that Vcas and the cascodes are
+* watched through both disturbances until stop.
 .param ramp = 1u
 .param vdda_up = {ramp * min(1.71, vdd) / vdd}
 .param period = 100n
@@ -25,11 +27,14 @@
 .param entered = {entry + 12 * period}
 .param low_end = {entered + 1.5u}
 .param high_end = {low_end + 0.7u}
+.param under_end = {high_end + 1u}
+.param stop = {under_end + 2u}
 .csparam vdda_up = {vdda_up}
 .csparam entry = {entry}
 .csparam entered = {entered}
 .csparam low_end = {low_end}
 .csparam high_end = {high_end}
+.csparam stop = {stop}
 
 * SUPPLIES
 * Held at the corner for the search, ramped from 0 V in the transient
@@ -108,12 +113,12 @@ csdo sdo 0 50f
 * TESTER ON ATEST
 * The relay is closed for the search. In the transient it opens at power-up and
 * closes over 1 us once VDDA is up, with the force at 0 V, which then rises to
-* 1.4 V before the frame. The relay is a conductance swept in decades from 1 pS
+* 1.4 V before the frame. After the 0.9 V step it opens again over 0.5 us. The relay is a conductance swept in decades from 1 pS
 * to 10 S. Cboard is the load board's trace and socket, without which the pin
 * leaves Q4's collector with no capacitance.
-vforce force 0 dc 1.5 pwl(0 0 2.2u 0 2.3u 1.4 {low_end} 1.4 {low_end + 10n} 1.6)
+vforce force 0 dc 1.5 pwl(0 0 2.2u 0 2.3u 1.4 {low_end} 1.4 {low_end + 10n} 1.6 {high_end} 1.6 {high_end + 10n} 0.9)
 rforce force pin 100
-vconnect connect 0 dc 1 pwl(0 0 1.2u 0 2.2u 1)
+vconnect connect 0 dc 1 pwl(0 0 1.2u 0 2.2u 1 {under_end} 1 {under_end + 0.5u} 0)
 bconnect pin atest i = v(pin, atest) * pow(10, 13 * v(connect) - 12)
 cboard atest 0 5p
 
@@ -146,7 +151,7 @@ save i(vforce) v(unit) i(l.xdut.xls.l1) v(xdut.xcore.vb) v(xdut.b1) v(xdut.e1)
 save v(xdut.vcas) v(xdut.c2) v(xdut.c4) v(xdut.xcore.casc) v(xdut.xcore.rep) v(xdut.xcore.re3)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(path_en) v(dump_n)
 let tmax = 20n
-tran 1n $&high_end 0 $&tmax
+tran 1n $&stop 0 $&tmax
 
 * REGISTER READBACK
 * at the end of the run; mode 01 is path_en and dump_n high
@@ -179,8 +184,9 @@ if abs(err_1v6_pct) gt error_pct
 end
 
 * CASCODES AND HEADROOM
-* Vcas over the mode change, against its mean over the 200 ns before the second
-* frame. Q3 and Q4 are read while the replica feeds the pin.
+* Vcas from the mode change to the open pin, against its mean over the 200 ns
+* before the second frame. Q3 and Q4 are read while the tester holds the pin at
+* 1.4 and 1.6 V.
 let vce_q2 = v(xdut.c2) - v(xdut.xcore.casc)
 let vce_q4 = v(xdut.c4) - v(xdut.xcore.rep)
 let vce_q1 = v(xdut.xcore.casc) - v(xdut.e1)
@@ -188,10 +194,10 @@ let vce_q3 = v(xdut.xcore.rep) - v(xdut.xcore.re3)
 let before_from = entry - 200n
 let on_from = entered + 0.5u
 meas tran vcas_before avg v(xdut.vcas) from=$&before_from to=$&entry
-meas tran vcas_low min v(xdut.vcas) from=$&entry to=$&high_end
-meas tran vcas_high max v(xdut.vcas) from=$&entry to=$&high_end
-meas tran vce_q2_min min vce_q2 from=$&entry to=$&high_end
-meas tran vce_q1_min min vce_q1 from=$&entry to=$&high_end
+meas tran vcas_low min v(xdut.vcas) from=$&entry to=$&stop
+meas tran vcas_high max v(xdut.vcas) from=$&entry to=$&stop
+meas tran vce_q2_min min vce_q2 from=$&entry to=$&stop
+meas tran vce_q1_min min vce_q1 from=$&entry to=$&stop
 meas tran vce_q4_min_on min vce_q4 from=$&on_from to=$&high_end
 meas tran vce_q3_min_on min vce_q3 from=$&on_from to=$&high_end
 let vcas_shift_mv = 1000 * abs(vcas_low - vcas_before)
