@@ -150,7 +150,7 @@ extracted core with the other blocks as schematic.
 The table below comes from the benches as they were before they became plain
 decks, and ``make crossings`` has not been run on the decks. The decks
 reproduce those benches at the locked corners within the bounds given in the
-datasheet (Verification, Agreement of the decks), with one exception in this
+datasheet (Electrical characteristics, Benches), with one exception in this
 table's benches: the supply-order deck runs at a reltol of 1e-4, which resolves
 the 10 ns spike of VDDD's current as the shifters flip, so ``iddd_max_ua``
 reads 0.165 uA at tt and 0.129 uA at slow_cold against 0.139 and 0.102 uA

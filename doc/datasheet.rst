@@ -26,7 +26,7 @@ Design
                                             └──► test_mux: Q4 collector ─► ATEST, or ─► VDDA
 
 - Q1 is 100 npn13G2 units of Nx = 1 at about 50 uA each, so rb is about 1 ohm
-  (0.95 ohm at tt in the model bench of the CI run of 737b670).
+  (0.95 ohm at tt in the model bench of the signoff run of b1f9c0f).
   Cex (97 fF) tops up its base-emitter capacitance, and Lg (5.4 nH) and Ls
   (0.3 nH on the die, with 0.08 to 0.24 nH of VSSRF bonds on the mount) set
   the input match. A 15 nH shunt coil grounds RFIN for its ESD diodes.
@@ -94,8 +94,8 @@ first, and updates on the rising SCLK that sees LOAD high. SDO is the bit shifte
 in seven cycles before. A mode change opens both test-mux gates for two SCLK
 cycles before the new one closes, so the tester gives four more SCLK cycles
 after LOAD. The routed register meets its timing at 10 MHz with the tester
-moving SDI and LOAD a quarter period after SCLK falls (flow bench, CI run
-of 737b670).
+moving SDI and LOAD a quarter period after SCLK falls (flow bench, signoff
+run of b1f9c0f).
 
 .. list-table::
    :header-rows: 1
@@ -135,10 +135,108 @@ at tt, 25 at the slow corners, 8 at the fast ones). The drawn core is
 simulated as extracted (capacitance only) with the other blocks as schematics.
 The schematic columns come from ``signoff sim signoff/ganmatch.toml lna_sp
 --schematic`` at each corner. The DC rows are the same on both views, because
-the extraction adds only capacitance. The noise figure is a ``.noise``
-estimate referred to 290 K.
+the extraction adds only capacitance. The RF figures come from ngspice's own
+sp analysis between port sources of 50 ohm. The noise figure row is the
+``.noise`` estimate, F = 1 + inoise^2 / (4 k 290 K 50 ohm), since a port
+source is noiseless. The sp analysis's NF, referred from the corner's
+temperature to 290 K, agrees with it within 0.0001 dB at every corner, and
+its NFmin, Gamma_opt and Rn give the noise match.
 
 .. include:: electrical.rst
+
+Benches
+~~~~~~~
+
+Every transistor bench is a plain ngspice deck in ``benches/``, which
+``signoff sim signoff/ganmatch.toml BENCH --corner CORNER`` runs as CI does.
+The trim search is written once, in ``benches/search.inc``: the tester's
+successive approximation at 27 C and 1.80 V in mode 01 with ATEST at 1.5 V,
+against make size's 5.0431 mA. Every deck that runs the part at its trimmed
+code includes it, and so do the trim and model commands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 44 28
+
+   * - Bench
+     - Form
+     - What it runs
+     - Figures
+   * - ``lna_sp``
+     - deck
+     - code search, .op, .noise and sp at 2.45 GHz, sp from 0.1 to 20 GHz,
+       sp again with the shunt coil lossless
+     - ``nf_db``, ``nf_sp_db``, ``nfmin_db``, Gamma_opt, ``rn_ohm``, S21,
+       S11, mu, mu over the gain band
+   * - ``trim``
+     - command
+     - the shared search, then Q1's 100 units at 1.71 and 1.89 V and the
+       corner's supply
+     - ``ic_error_pct``, ``ic_deviation_pct``, code
+   * - ``testmode``
+     - deck, register in d_cosim
+     - search on static pins, then a transient: supplies, reset, the code in
+       mode 00 and then mode 01 through the register, ATEST at 1.4, 1.6 and
+       0.9 V and open
+     - ``error_pct``, ``err_1v4_pct``, Vcas shift, VCE of Q1 to Q4
+   * - ``whole``
+     - deck, register in d_cosim
+     - search on static pins, then a transient: supplies, reset, serial load
+       of the code, a -40 dBm tone
+     - ``gain_db``, ``idd_ma``, ``code_loaded``
+   * - ``startup``
+     - deck
+     - held conducting state, then the VDDA ramp
+     - ``settle_us``
+   * - ``iip3``
+     - deck
+     - code search, two tones at 2.44 and 2.45 GHz, fft of one 100 ns period
+     - ``iip3_dbm``
+   * - ``mount``
+     - deck
+     - code search, bonds at 0.25 and 0.75 nH, kicks on plain elements
+     - NF, S21, S11, ``kick_ratio``
+   * - ``mount_stability``
+     - deck
+     - code search, sp from 0.1 to 20 GHz with every bond at 0 and 1 nH
+     - ``mu_min``, ``mu_gain_band_min``
+   * - ``line``
+     - deck
+     - .op at VDDA of 1.71 and 1.89 V (no row, so not run in CI)
+     - ``line_pct_per_v``
+   * - ``core_loop``
+     - deck, core alone
+     - .ac of the bias loop (``signoff/core.toml``)
+     - ``vb_peaking_db``
+   * - ``supplies``
+     - deck
+     - both supply orders side by side (``crossings/crossings.toml``)
+     - ATEST and supply currents
+   * - ``model``, ``logic``, ``flow``
+     - commands
+     - the Verilog-A model fitted to the transistors; Icarus; OpenROAD
+     - ``nf_error_db``; failures; slack and violations
+
+The decks replaced Python commands that wrote decks as strings and formed the
+S-parameters from ac sweeps. On the same circuit the decks reproduce them at
+the five corners (the signoff run of b1f9c0f against one of 90d60cd, both on
+the extracted core): the same codes, NF within 0.0001 dB, S21 and S11 within
+0.0005 dB, mu within 1e-4 (the old lna_sp printed four decimals), the trim
+rows to the last digit and the start-up within 0.0002 us. What moved:
+
+- ``whole.gain_db`` is 0.018 to 0.024 dB higher, because the old bench's
+  tone was a PWL of 10 ps steps, whose linear interpolation lost 0.017 dB of
+  the fundamental. Both read low against a plain 5 ps step (see Design
+  failures).
+- ``iip3_dbm`` at tt is -10.93 dBm against -10.86 dBm. The products come from
+  the fft of sine sources now, and halving the step moves the figure
+  further from the old one, not towards it.
+- ``testmode`` loads the code found at every corner, where it loaded code 16,
+  so the slow and fast corners run at their trimmed bias: ``error_pct`` moved
+  by at most 0.007 percentage points, and the worst of the 20 mismatch
+  samples at tt from 1.027% to 1.045%.
+- ``mount.kick_ratio`` moved by -0.02 to -0.26%, because every kick now starts
+  from its own operating point (see Design failures).
 
 Model
 -----
@@ -158,8 +256,8 @@ against code at 27 C, from which Iu and the fixed part are fitted. It then
 simulates the model and the transistors side by side.
 
 The model against the transistors at each corner, from the model bench of the
-CI run of 737b670 (``signoff run signoff/ganmatch.toml``), on the extracted
-core. The NF error is the row ``model_nf`` (at most 0.4 dB). The S21 error is
+signoff run of b1f9c0f (``signoff run signoff/ganmatch.toml``), on the
+extracted core. The NF error is the row ``model_nf`` (at most 0.4 dB). The S21 error is
 the largest difference over 2.4 to 2.5 GHz, and the Ic error the largest over
 codes 0, 8, 16, 24 and 31 of the model, fitted at 27 C, against the
 transistors at the corner.
@@ -231,7 +329,7 @@ The planted fault ``dac_fixed_part`` (the DAC's fixed part drawn with 24 units
 instead of 48) moves the model's bias figure: on the schematic at tt
 (``make case CASE=dac_fixed_part BENCH=model CORNER=tt``) the fitted fixed
 part reads 24.05 units and the trimmed current 4.34 mA at code 31. Without
-the fault the model bench of the CI run of 737b670 reads 48.17 units and
+the fault the model bench of the signoff run of b1f9c0f reads 48.17 units and
 5.04 mA at code 16 on the extracted core. The schematic run without the fault was not made.
 
 Records too long for CI come from the model (``make sweeps``, records in
@@ -248,8 +346,8 @@ Control logic
 
 The register (``rtl/ganmatch_ctrl.sv``) is checked by two Icarus benches that
 the ``logic`` command runs, and it is taken through the kit's OpenROAD flow by
-the ``flow`` command. Figures from the CI run of 737b670, which gives the
-release run's figures again.
+the ``flow`` command. Figures from the signoff run of b1f9c0f, which gives
+the release run's figures again.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +389,8 @@ Curves
 
 .. figure:: curves/s_parameters.png
 
-   S21 and S11 of the extracted core at the five corners (CI run of 737b670).
+   S21 and S11 of the extracted core at the five corners, from the sp analysis
+   of lna_sp (signoff run of b1f9c0f).
 
 .. figure:: curves/nf_frequency.png
 
@@ -315,11 +414,13 @@ Curves
 
 .. figure:: curves/startup.png
 
-   Reference current after VDDA passes 1.71 V (extracted core, signoff run).
+   Reference current after VDDA passes 1.71 V (extracted core, signoff run of
+   b1f9c0f).
 
 .. figure:: curves/testpin_mismatch.png
 
-   Test-pin error of 20 mismatch samples at tt (extracted core, signoff run).
+   Test-pin error of 20 mismatch samples at tt (extracted core, signoff run of
+   b1f9c0f).
 
 Layout
 ------
@@ -610,9 +711,9 @@ and VDDD at most 0.25 uA (runs named under ATEST with VDDA off). The sequence
 is:
 
 1. VDDA and VDDD are brought up, in either order.
-2. The reference settles within 2 us after VDDA passes 1.71 V (1.12 us worst,
-   slow_hot with a 1 us ramp, ``startup`` row of the CI run of 737b670, extracted
-   core).
+2. The reference settles within 2 us after VDDA passes 1.71 V (1.13 us worst,
+   slow_hot with a 1 us ramp, ``startup`` row of the signoff run of b1f9c0f,
+   extracted core).
 3. RSTN is pulsed low once VDDD is up, which sets code 16 and mode 00.
 4. The word is shifted in and loaded as described under Register, with four
    more SCLK cycles after LOAD for a mode change.
@@ -659,8 +760,9 @@ mode change counts SCLK cycles and has been checked at 100 ns only.
 Reference mount
 ~~~~~~~~~~~~~~~
 
-The RF figures of the mount rows hold on this mount, which the ``mount`` bench
-(``benches/mount.sp``) builds around the block:
+The RF figures of the mount rows hold on this mount, which the ``mount`` and
+``mount_stability`` decks (``benches/mount.sp``, ``benches/mount_stability.sp``)
+build around the block:
 
 - Every ground and supply pad reaches the board through its own bondwire of
   0.25 to 0.75 nH (0.5 nH nominal) and 50 mohm, and neighbouring bonds couple
@@ -669,7 +771,7 @@ The RF figures of the mount rows hold on this mount, which the ``mount`` bench
   VSSRF, VDDD, SCLK, SDI, LOAD, RSTN, SDO, ATEST, VDDA, VDDA, VSS, RFOUT,
   VSS, VSS. The bonds of RFIN and RFOUT belong to the board's match, so the
   bench puts its 50 ohm source and load at the RF pads, returning through the
-  board's ground.
+  board's ground, through ngspice port sources of 50 ohm.
 - The board decouples VDDA and VDDD at their bonds.
 
 .. list-table::
@@ -702,18 +804,23 @@ The output tank's RF current returns through the VDDA pads. The block's own
 decoupling is damped by 30 ohm for that reason, so that VSS, which holds Q2's
 base, carries no RF. The chip should not place undamped decoupling between
 VDDA and VSS beside the block. With it (the planted fault
-``decoupling_undamped``) the mount bench reads mu -0.93 to -0.98 at the
-five corners (CI run of 737b670).
+``decoupling_undamped``) ``mount_stability`` reads mu -0.93 to -0.98 at the
+five corners (faults of the signoff run of b1f9c0f).
 
-Each corner of the mount bench makes one code search as the tester does, then
-runs every case in the same deck: bonds at 0.25 and 0.75 nH for NF, S21 and
-S11, bonds at 0 and 1 nH for mu over 0.1 to 20 GHz, and three kicks of 50 fC
-into VSSRF at the nominal mount with the RF ports open, shorted and on 1 nH.
-A kick's figure is the swing from 6 to 8 ns after it over the swing in its
-first 2 ns, the larger of the tank voltage's and the base's.
+Each deck makes one code search as the tester does, then runs its cases in
+the same deck. The ``mount`` deck takes NF, S21 and S11 with every bond at
+0.25 and 0.75 nH from ngspice's sp analysis and the ``.noise`` estimate, and
+then three kicks of 50 fC into VSSRF at the nominal mount with the RF ports
+open, shorted and on 1 nH. For the kicks the port sources are cut off through
+their 1 mohm links, because a port source keeps its 50 ohm in a transient, and
+the deck prints each port's current to show it open (below 1e-12 A). A kick's
+figure is half the peak-to-peak swing from 6 to 8 ns after it over that in
+its first 2 ns, the larger of the tank voltage's and the base's. The
+``mount_stability`` deck takes mu over 0.1 to 20 GHz with every bond at 0 and
+at 1 nH, over the whole sweep and where abs(S21) exceeds 1.
 
-The mount bench of the CI run of 737b670 (extracted core) reads, for each
-bond case:
+The ``mount`` deck of the signoff run of b1f9c0f (extracted core) reads, for
+each bond case:
 
 .. list-table::
    :header-rows: 1
@@ -728,7 +835,7 @@ bond case:
      - 16
      - 1.39 / 17.26 / -18.21
      - 1.42 / 16.48 / -15.35
-     - 0.0019 / 0.0085 / 0.0234
+     - 0.0018 / 0.0084 / 0.0234
    * - slow_cold
      - 25
      - 1.24 / 15.97 / -15.12
@@ -738,28 +845,31 @@ bond case:
      - 25
      - 1.97 / 15.56 / -13.73
      - 2.01 / 14.81 / -22.05
-     - 0.0032 / 0.0138 / 0.0288
+     - 0.0032 / 0.0137 / 0.0287
    * - fast_hot
      - 8
      - 1.47 / 17.03 / -14.06
      - 1.51 / 16.65 / -10.62
-     - 0.0012 / 0.0060 / 0.0150
+     - 0.0012 / 0.0060 / 0.0149
    * - fast_cold
      - 8
      - 0.98 / 17.09 / -13.06
      - 1.00 / 16.72 / -10.02
      - 0.0013 / 0.0058 / 0.0148
 
-mu over 0.1 to 20 GHz is at least 1.000057 at every corner with every bond at
-0 and at 1 nH, its least value at 0.1 GHz, where the output is a nearly
-lossless coil.
+``mount_stability`` in the same run reads mu of at least 1.00006 over 0.1 to
+20 GHz at every corner with every bond at 0 and at 1 nH, its least value at
+0.1 GHz, where the output is a nearly lossless coil. Where abs(S21) exceeds 1,
+mu is 1.017 to 1.021 with the bonds at 0 nH and 1.0067 (fast_cold) to 1.0165
+(slow_hot) at 1 nH.
 
 Known limits
 ------------
 
 - The locked stability row sits at 1.0001 at 0.1 GHz at every corner, where
   the output is a nearly lossless coil. The mount's stability row, over 0.1 to
-  20 GHz with every bond at 0 and at 1 nH, reads the same.
+  20 GHz with every bond at 0 and at 1 nH, reads the same, so its row over the
+  band where abs(S21) exceeds 1 (at least 1.0067) is the one that moves.
 - The stretch S11 row on the mount reads -10.02 dB at fast_cold with 0.75 nH
   bonds, where Re(Zin) is highest, so the -10 dB stretch is met by 0.02 dB
   there.
@@ -776,8 +886,8 @@ Known limits
 - A reset closes the dump switch at once, without the dead time of a mode
   change.
 - The model's noise figure is 0.05 to 0.16 dB below the extracted
-  transistors', and its S21 0.16 to 0.33 dB above (model bench, CI run of
-  737b670).
+  transistors', and its S21 0.16 to 0.33 dB above (model bench, signoff run of
+  b1f9c0f).
 - The noise figure is a ``.noise`` estimate, and the extraction holds no wire
   resistance. The resistances that set the replica's and Qref's ratios are
   matched by construction and computed from the drawn widths.
