@@ -25,23 +25,26 @@ transistor sends its current to the analog test pin.
 
 The datasheet is `doc/datasheet.rst`: the design, ports and register, the
 electrical table at the five corners on the schematic and the extracted core,
-the model against the transistors, the logic and flow figures, the main curves
-and the layout.
+the noise match, the benches, the model against the transistors, the logic and
+flow figures, the main curves and the layout.
 
 The core (Q1 with the replica and Qref, Q2, Q4, the trim DAC and the bias mirror)
 is drawn in Magic (`layout/core.tcl`, 306 by 218 um, `doc/core_layout.png`) and
 passes the kit's DRC and LVS (`signoff run signoff/core.toml`). The large MIMs
 (Cbyp, the decoupling) and the coils stay outside it. The extracted columns come
-from the CI run of 737b670 (`signoff run signoff/ganmatch.toml` in `.ci/run`),
-in which every bench simulates the extracted core (capacitance only) with the
-other blocks as schematic. The schematic column comes from `make schematic_rf`
-(lna_sp with `--schematic` at each corner) on the same commit, and the DC rows
-equal the extracted ones, because the extraction adds only capacitance. The
-locked RF rows are taken at the pads on an ideal ground. The mount column comes
-from the `mount` bench of the same CI run, on the reference mount of the
-datasheet (every ground and supply pad through its bond, 0.25 and 0.75 nH, k =
-0.3 between neighbours). The noise figure is a `.noise` estimate referred to
-290 K. The model, logic and flow rows come from the same CI run.
+from the signoff run of b1f9c0f (`signoff run signoff/ganmatch.toml` on this
+machine, as `.ci/run` runs it), in which every bench simulates the extracted
+core (capacitance only) with the other blocks as schematic. The schematic column
+comes from `make schematic_rf` (lna_sp with `--schematic` at each corner) on the
+same commit, and the DC rows equal the extracted ones, because the extraction
+adds only capacitance. The locked RF rows are taken at the pads on an ideal
+ground, from ngspice's sp analysis between 50 ohm port sources. The mount
+columns come from the `mount` and `mount_stability` decks of the same run, on
+the reference mount of the datasheet (every ground and supply pad through its
+bond, 0.25 and 0.75 nH, k = 0.3 between neighbours). The noise figure is the
+`.noise` estimate referred to 290 K, which the sp analysis's NF matches within
+0.0001 dB. The model, logic and flow rows come from the same run, and the bias
+loop from `signoff run signoff/core.toml` on the same commit.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst corner | Mount, worst corner | Margin (worst of both) |
 |---|---|---|---|---|---|---|
@@ -49,67 +52,71 @@ datasheet (every ground and supply pad through its bond, 0.25 and 0.75 nH, k =
 | S21, 2.4 to 2.5 GHz | at least 13 dB | 16.69 dB (slow_hot) | 17.62 dB | 15.92 dB (slow_hot) | 14.81 dB (slow_hot, 0.75 nH) | 14% |
 | S11, 2.4 to 2.5 GHz | at most -8 dB (stretch -10 dB) | -10.64 dB (fast_cold) | -14.51 dB | -10.18 dB (slow_hot) | -10.02 dB (fast_cold, 0.75 nH) | 25% |
 | Stability mu, 0.1 to 10 GHz at the pads, 0.1 to 20 GHz on the mount with bonds at 0 and 1 nH | at least 1 | 1.0001 | 1.0001 | 1.0001 (every corner) | 1.00006 (fast corners) | none, see below |
+| mu on the mount where abs(S21) exceeds 1, bonds at 0 and 1 nH | at least 1 | | | | 1.0067 (fast_cold, 1 nH) | 0.7% |
 | Ringing after a kick into VSSRF, ports open, shorted and on 1 nH, last swing over first (mount) | at most 0.1 | | | | 0.029 (slow_cold, 1 nH ports) | 71% |
 | Collector current after trim | within 5% | | 0.13% | 1.50% (fast_cold) | | 70% |
 | The same with 20 mismatch samples at every corner | within 5% | | | 3.27% (fast_cold), sigma 0.51 to 0.86% | | 35% |
-| Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | | 0.28% | 0.42% (fast_cold) | | 86% |
-| The same, 20 mismatch samples at tt | within 3% | | | 1.03%, sigma 0.46% | | 66% |
+| Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | | 0.28% | 0.41% (fast_cold) | | 86% |
+| The same, 20 mismatch samples at tt | within 3% | | | 1.05%, sigma 0.46% | | 65% |
 | Reference settled after VDDA passes 1.71 V, 1 us to 1 ms ramps | at most 2 us | | | 1.13 us (slow_hot, 1 us ramp) | | 44% |
 | Supply current, test mode off | at most 10 mA | | 5.53 mA | | | 45% |
-| Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | | 17.68 dB | 16.28 dB (slow_hot) | | 25% |
-| IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | | -10.86 dBm | | | 0.86 dB |
+| Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | | 17.71 dB | 16.30 dB (slow_hot) | | 25% |
+| IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | | -10.93 dBm | | | 1.07 dB |
 | Verilog-A model against the extracted transistors, NF (model bench) | within 0.4 dB | | 0.09 dB | 0.16 dB (slow_hot) | | 61% |
 | Logic testbench, failed checks of 36021 (RTL, Icarus) | 0 | | 0 | | | |
 | Reset test, unknown outputs of 1984 checks (RTL, Icarus) | 0 | | 0 | | | |
 | Routed register, DRC violations (OpenROAD flow) | 0 | | 0 | | | |
 | Routed register, setup and hold slack, slow and fast, 5% derate (routed netlist, OpenSTA) | at least 0 | | | 23.72 ns setup, 0.132 ns hold | | |
-| Peaking of the bias loop (core alone, `signoff/core.toml` in CI) | at most 3 dB | | 0 dB | 0 dB (slow_hot, fast_cold) | | |
+| Peaking of the bias loop (core alone, `signoff/core.toml`) | at most 3 dB | | 0 dB | 0 dB (slow_hot, fast_cold) | | |
 
 The trimmed codes are 16 at tt, 25 at the slow corners and 8 at the fast
-corners. With the shunt coil lossless, lna_sp's greatest input reflection
-(`gamma_in_max`) reads 0.9993 to 0.9997 over the five corners, below 1: Q1
-shows no negative input resistance up to 10 GHz, and the shunt coil no longer
-holds the stability. Over the band where abs(S21) exceeds 1 (1.19 to 4.61 GHz)
-mu is at least 1.016 (`mu_gain_band_min`). The stretch IIP3 moved from -12.41
-to -10.86 dBm at tt with the damped bypass, whose 3 ohm degenerates Q1 a
-little; the model gives -10.97 dBm (`make sweeps` on 737b670). On the mount the
-0.75 nH bonds set NF and S21 at every corner; S11 is worst at 0.75 nH at tt and
-the fast corners and at 0.25 nH at the slow ones. The crossings of the
-specification's ranges are in `doc/crossings.rst` (`make crossings`, outside
-CI, run before the mount work). `signoff/pending` lists one open item, the
-planted strap from VSSRF to VSS, which no row catches (see Known limits). After
-`make test` the table of every row is in
-`build/signoff/ganmatch/spec/table.md`.
+corners. At 2.45 GHz NF sits 0.17 to 0.33 dB above NFmin, with abs(Gamma_opt)
+0.34 to 0.36 (datasheet, Noise match at 2.45 GHz). With the shunt coil lossless, lna_sp's
+greatest input reflection (`gamma_in_max`) reads 0.9993 to 0.9997 over the five
+corners, below 1: Q1 shows no negative input resistance up to 10 GHz. Over the
+band where abs(S21) exceeds 1 (1.19 to 4.61 GHz) mu at the pads is at least
+1.016 (`mu_gain_band_min`). On the mount the 0.75 nH bonds set NF and S21 at
+every corner; S11 is worst at 0.75 nH at tt and the fast corners and at 0.25
+nH at the slow ones. The crossings of the specification's ranges are in
+`doc/crossings.rst` (`make crossings`, outside CI, run before the benches
+became decks). `signoff/pending` lists the planted strap from VSSRF to VSS,
+which no row catches (see Known limits), and the parts not built yet. After
+`make test` the table of every row is in `build/signoff/ganmatch/spec/table.md`.
 
-CI (`.ci/run` on a clean clone of 737b670, `../shared` beside it, empty HOME,
-8 cores) took 1672 s: pytest 466 passed, `signoff/core.toml` 41 s with SIGNOFF
-PASS, and `signoff/ganmatch.toml` 1622 s (spec 1119 s, faults 502 s) with
-SIGNOFF OPEN: 24 of 24 rows met, 5 of 6 planted faults caught, and the strap
-fault on the pending list. A second clean-clone CI run on 2561bf4, whose
-commits after 737b670 change only documents and the pending reason, took 1634 s
-(`signoff/core.toml` 42 s, `signoff/ganmatch.toml` 1584 s, spec 1120 s, faults
-463 s) with the same verdicts and figures, and a third on 1fcac65 (testmode
-takes its relay line from a shared helper, the deck text unchanged) took 1720 s
-(`signoff/ganmatch.toml` 1668 s, spec 1167 s, faults 501 s), again with the same
-figures.
+Every transistor bench is a plain ngspice deck in `benches/`, and the trim
+search is one file, `benches/search.inc` (datasheet, Benches). On the extracted
+core the decks reproduce the command benches of 90d60cd at every corner: the
+same codes, RF figures within 0.0005 dB and the trim rows to the last digit;
+the gain, IIP3 and test-pin figures that moved are explained in the datasheet.
+CPU seconds of the benches in the signoff run of b1f9c0f, from the times of
+their run folders: trim 1273 (105 runs), testmode 507 (25 runs; 28 to 36 s a run
+at the five corners with the 0.9 V and open-pin steps added after that run,
+`signoff sim`), mount 446, whole 405, model
+296, startup 258, mount_stability 114, lna_sp 95, iip3 86, flow 50. The
+longest run is the mount deck at slow_hot, 179 s. `signoff run
+signoff/ganmatch.toml` took 726 s on 8 cores (spec 538 s, faults 188 s) and
+`signoff run signoff/core.toml` 21 s; `.ci/run` prints each configuration's
+time.
 
 ## Known limits
 
 - The planted strap from VSSRF to VSS on the die (`vssrf_strap`) is not caught:
   with the decoupling damped, the tank's RF current returns through the VDDA
-  pads and hardly crosses the strap, so every mount row stays met at every
-  corner (the fault's run in the CI run of 737b670: mu at least 1.000057, S11
-  at most -12.7 dB, S21 at least 15.1 dB, kick ratio at most 0.032). It stays
-  in the configuration and in `signoff/pending`, so `signoff run
-  signoff/ganmatch.toml` ends SIGNOFF OPEN. The undamped decoupling, planted as
-  `decoupling_undamped`, is caught at every corner (mu -0.93 to -0.98, kick
-  ratio 0.23 to 1.41 in the same run).
+  pads and hardly crosses the strap, so both stability rows of
+  `mount_stability` stay met at every corner (the fault's run in the signoff
+  run of b1f9c0f: mu at least 1.00006, and mu over the gain band at least
+  1.0115, up from 1.0067 without the strap). It stays in the configuration and
+  in `signoff/pending`, so `signoff run signoff/ganmatch.toml` ends SIGNOFF
+  OPEN. The undamped decoupling, planted as `decoupling_undamped`, is caught at
+  every corner (mu -0.93 to -0.98 in the same run).
 - The block's decoupling sits behind 30 ohm so that the output tank's RF
   current returns through the VDDA pads. Undamped decoupling between VDDA and
   VSS beside the block would bring back the feedback that the fault above
   shows.
 - The locked mu row sits at 1.0001 at 0.1 GHz at every corner, where the output
-  is a nearly lossless coil, and so does the mount's mu row.
+  is a nearly lossless coil, and so does the mount's mu row over 0.1 to 20 GHz.
+  The mount's row over the gain band is the one that moves; it reads 1.0067 at
+  fast_cold with 1 nH bonds.
 - The mount's stretch S11 is met by 0.02 dB at fast_cold with 0.75 nH bonds.
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V (DC operating point of the whole circuit at
@@ -129,8 +136,12 @@ figures.
 - A reset closes the dump switch at once, without the dead time of a mode
   change, so a tester resets only with the register in a dump mode.
 - The Verilog-A model reads the noise figure 0.05 to 0.16 dB below the
-  transistors and S21 0.16 to 0.33 dB above them (model bench, CI run of
-  737b670).
+  transistors and S21 0.16 to 0.33 dB above them (model bench, signoff run of
+  b1f9c0f).
+- The Cbyp bank's inductance, the RF bonds, a mount short of pads, the choice
+  of the grounds, a ratings bench and large signal at the corners are not built
+  yet, and neither are the second band and the drawn reference, cascode bias,
+  level shifters and test mux. Each is a row of `signoff/pending`.
 
 ## Ports
 
@@ -176,9 +187,9 @@ OPEN means that every failure is on the pending list.
     make test    # pytest, then signoff run on each configuration in signoff/
 
 Other targets: `make size BETA=100 RS=50 F=2.45e9` (LS=0.3n optional), `make sim CORNER=slow`
-(lna_sp, `.sp` and `.noise` on the whole circuit), `make trim CORNER=fast`,
+(lna_sp, sp and `.noise` on the whole circuit), `make trim CORNER=fast`,
 `make testmode`, `make whole CORNER=tt`, `make startup CORNER=tt`, `make mount CORNER=tt` (the
-reference mount), `make line
+reference mount), `make stability CORNER=slow_hot` (mu on the reference mount), `make line
 CORNER=fast_hot`, `make layout`, `make layout_png`, `make crossings`, `make
 sweeps` (the model over frequency, power, code and temperature, records in
 `doc/sweeps`), `make schematic_rf`, `make datasheet RUN_NAME=...` (the datasheet's tables and plots from a whole run and the
@@ -196,9 +207,9 @@ project keeps no script of its own for them.
 | rtl/ | the serial register, its d_cosim wrapper, and its testbench and reset test (rtl/tb) |
 | model/ | the Verilog-A model of the amplifier |
 | flow/ | the OpenROAD flow configuration and constraints of the register |
-| ganmatch/ | sizing, the command benches and their measurements |
+| ganmatch/ | sizing, the trim and model commands, the logic and flow commands, and the datasheet's tables, curves and sweeps |
 | layout/ | the Magic script of the core, its strip arithmetic and its plot |
-| benches/ | the core's own bias-loop deck and the reference-mount deck |
+| benches/ | every transistor bench as a plain ngspice deck, and the trim search that they include |
 | crossings/ | the configuration and runner of the crossings, outside CI |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults, schematic cases |
