@@ -12,21 +12,32 @@ ROOT = Path(__file__).resolve().parent.parent
 PAD = {-40: 5.33, 27: 6.13, 85: 6.73}
 
 
-def noise_lines(deck):
-    """The control lines of a deck from its noise analysis up to its stability sweep."""
+def noise_lines(deck, first=r"^noise v\(rfout\) vp1 .*$", last=r"^\* STABILITY"):
+    """The control lines of a deck from its noise analysis (or another first line) up
+    to its stability sweep (or another last line)."""
     text = (ROOT / deck).read_text()
-    start = re.search(r"^noise v\(rfout\) vp1 .*$", text, re.MULTILINE)
-    stop = re.search(r"^\* STABILITY", text, re.MULTILINE)
+    start = re.search(first, text, re.MULTILINE)
+    stop = re.search(last, text, re.MULTILINE)
     if not start or not stop or stop.start() < start.start():
         raise AssertionError(f"{deck} has no noise analysis before its stability sweep")
     return text[start.start():stop.start()]
 
 
-def pad(tmp_path, temp_c, lines):
+# the mount's bonds, which its band cases alter, stand here on their own loops
+BONDS = [f"{name} bond_{name} 0 0.5n\nr{name} bond_{name} 0 1" for name in
+         ("lb_rf1", "lb_rf2", "lb_rf3", "lb_rf4", "lb_dd", "lb_da1", "lb_da2", "lb_ss1", "lb_ss2", "lb_ss3")]
+
+
+def mount_lines():
+    return noise_lines("benches/mount.sp", r"^\* BAND CASES", r"^\* KICKS")
+
+
+def pad(tmp_path, temp_c, lines, extra=()):
     """The lines run on a 50 ohm pad of power loss 4 between two port sources."""
     deck = "\n".join([
         "* matched pad of 6.02 dB",
         f".temp {temp_c}",
+        *extra,
         "r1 rfin mid 16.666667",
         "r2 mid 0 66.666667",
         "r3 mid rfout 16.666667",
@@ -75,3 +86,14 @@ def test_rn_is_referred_to_290_kelvin(tmp_path):
     cold = pad(tmp_path, -40, noise_lines("benches/lna_sp.sp"))["rn_ohm"]
     hot = pad(tmp_path, 85, noise_lines("benches/lna_sp.sp"))["rn_ohm"]
     assert hot / cold == pytest.approx(358.15 / 233.15, rel=1e-3)
+
+
+@pytest.mark.parametrize("temp_c, expected", PAD.items())
+def test_mount_reads_the_pad_at_each_temperature(tmp_path, temp_c, expected):
+    found = pad(tmp_path, temp_c, mount_lines(), BONDS)
+    for case in ("025", "075"):
+        assert found[f"nf_db_{case}"] == pytest.approx(expected, abs=0.005)
+        assert found[f"nf_sp_db_{case}"] == pytest.approx(expected, abs=0.005)
+        assert found[f"nfmin_db_{case}"] == pytest.approx(expected, abs=0.005)
+    assert found["nf_db"] == pytest.approx(expected, abs=0.005)
+    assert found["s21_min_db"] == pytest.approx(-6.0206, abs=1e-3)
