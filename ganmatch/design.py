@@ -9,9 +9,7 @@ REFERENCE_C = 27.0
 REFERENCE_K = REFERENCE_C + size.KELVIN
 
 # tester conditions in test mode
-REPLICA_RATIO = size.REPLICA_RATIO
 Q1_UNITS = 100  # make size's emitter count
-ATEST_FORCE_V = (1.4, 1.6)
 ATEST_TRIM_V = 1.5
 ATEST_SERIES_OHM = 100.0
 

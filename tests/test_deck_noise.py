@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -50,11 +49,7 @@ def pad(tmp_path, temp_c, lines, extra=()):
         ".end",
         "",
     ])
-    (tmp_path / "pad.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    text = result.stdout + result.stderr
-    assert not re.search(r"^Error", text, re.MULTILINE), text[-2000:]
-    return spice.values(text)
+    return spice.values(spice.run(deck, tmp_path, "pad", minutes=1))
 
 
 @pytest.mark.parametrize("temp_c, expected", PAD.items())

@@ -1,5 +1,4 @@
 import re
-import subprocess
 
 import pytest
 
@@ -38,12 +37,7 @@ def stand_in(tmp_path, units, search=trim.SEARCH):
         ".end",
         "",
     ])
-    (tmp_path / "search.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    text = result.stdout + result.stderr
-    found = spice.values(text)
-    found["errors"] = len(re.findall(r"^Error", text, re.MULTILINE))
-    return found
+    return spice.values(spice.run(deck, tmp_path, "search", minutes=1))
 
 
 @pytest.mark.parametrize("units, code", [(64.4, 16), (64.6, 17), (70.0, 22), (48.2, 0), (78.9, 31)])
@@ -64,14 +58,11 @@ def test_search_leaves_the_corner_as_it_found_it(tmp_path):
     assert found["after_code"] == found["code"] == 22
 
 
-def test_search_runs_without_an_error(tmp_path):
-    assert stand_in(tmp_path, 70.0)["errors"] == 0
-
-
 def test_search_without_its_target_is_an_error(tmp_path):
     garbled = tmp_path / "garbled.inc"
     garbled.write_text(trim.SEARCH.read_text().replace("set target = ", "set tar_get = "))
-    assert stand_in(tmp_path, 70.0, garbled)["errors"] > 0
+    with pytest.raises(spice.SpiceError, match="target: no such variable"):
+        stand_in(tmp_path, 70.0, garbled)
 
 
 def test_target_is_make_sizes_current():
