@@ -40,10 +40,14 @@ build/layout/core.gds: layout/core.tcl layout/strips.tcl layout/finish.py circui
 	  status=$$?; grep '^LAYOUT' magic.log; test $$status -eq 0 && test -s core_magic.gds || { tail -20 magic.log; exit 1; }
 	$(PYTHON) layout/finish.py build/layout/core_magic.gds $@
 
-layout_png: doc/core_layout.png
+layout_png: doc/core_layout.png doc/bank_floorplan.png
 
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
+
+# The Cbyp bank is not drawn. Its floorplan gives lbank in circuits/ganmatch.sp.
+doc/bank_floorplan.png: layout/bank.py
+	$(PYTHON) layout/bank.py --png $@
 
 # SIZING
 # Only values given on the command line count, so a BETA left in the environment
@@ -91,6 +95,14 @@ mount: build
 
 stability: build
 	$(call each_corner,mount_stability,$(CORNERS))
+
+# Not run in CI: no row reads these.
+.PHONY: ratings large_signal
+ratings: build
+	$(call each_corner,ratings,$(CORNERS))
+
+large_signal: build
+	$(call each_corner,large_signal,tt slow_hot fast_cold)
 
 # One bench at every corner, five at a time, each in its own folder with its log.
 # A failed corner is said and the others go on, so their records are kept.

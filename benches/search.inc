@@ -19,7 +19,7 @@ echo "corner at $corner_temp C, VDDA $corner_vdd V, VDDD $corner_vddd V"
 * the target, then the nearer of that code and the next is kept. The target is
 * make size's collector current at 27 C (make size BETA=100 RS=50 F=2.45e9).
 * Each operating point starts from the last one.
-set target = 5.043071e-3
+set target = 5.030759e-3
 alter @vpath[dc] = $corner_vddd
 alter @vdump[dc] = $corner_vddd
 alter @vforce[dc] = 1.5

@@ -73,7 +73,7 @@ set iref_on = $&iref_on
 * A held state far from Qref's design current, Q1's target over 25 and PTAT,
 * means the pair was not forced on, and a reference that never starts would then
 * read as settled against its own leakage, so the run gives no figure.
-let iref_design = 5.043071e-3 / 25 * ($temp + 273.15) / 300.15
+let iref_design = 5.030759e-3 / 25 * ($temp + 273.15) / 300.15
 set iref_design = $&iref_design
 let held_ratio = iref_on / iref_design
 if (held_ratio lt 0.6) or (held_ratio gt 1.5)

@@ -28,11 +28,13 @@ xmux vdda vss c4 atest_pad pon pon_b don don_b test_mux
 
 * INPUT MATCH
 xcin rfin g1 cap_cmim w=75u l=75u ; 8.4 pF, under 8 ohm at 2.45 GHz
-* The shunt coil grounds RFIN at DC for the ESD diodes. It needs no damping
-* resistor, because the damped bypass below leaves Q1 no negative input resistance.
-xlsh rfin vssrf coil l=15n
+* The shunt coil grounds RFIN at DC for the ESD diodes. It returns on VSS, because
+* on VSSRF a bond shared with the emitter current fed Q1's emitter voltage back to
+* RFIN (mu -1.0 at 0.8 GHz on one 1 nH bond a port). It needs no damping resistor,
+* because the damped bypass below leaves Q1 no negative input resistance.
+xlsh rfin vss coil l=15n
 xlg g1 b1 coil l=5.4n ; tunes out Q1's 0.8 pF and the reactance that Rbyp adds
-xls e1 ed coil l=0.3n ; with VSSRF's pads, Re(Zin) near 50 ohm on the mount
+xls e1 ed coil l=0.38n ; with the bank's path, Re(Zin) near 50 ohm at the board behind the mount's bonds
 
 * EMITTER BYPASS
 * 21 plates of 8.4 pF beside Ls, outside the drawn core, in series with 3 ohm.
@@ -72,10 +74,10 @@ xcout c2 rfout cap_cmim w=29u l=29u ; 1.26 pF, with Ct sets the 50 ohm output ma
 
 * ESD
 * The kit's 2 kV pair at each pad, about 30 fF a diode. The rail clamp between
-* VDDA and VSS is the chip's. RFIN's diode to ground returns on VSSRF, and the
-* anti-parallel pair takes a discharge from VSSRF on to VSS and the clamp.
-xesd_in_p vdda rfin vssrf diodevdd_2kv
-xesd_in_n vdda rfin vssrf diodevss_2kv
+* VDDA and VSS is the chip's. RFIN's diode to ground sits beside the shunt coil on
+* VSS, and the anti-parallel pair takes a discharge from VSSRF on to VSS.
+xesd_in_p vdda rfin vss diodevdd_2kv
+xesd_in_n vdda rfin vss diodevss_2kv
 xesd_out_p vdda rfout vss diodevdd_2kv
 xesd_out_n vdda rfout vss diodevss_2kv
 xesd_test_p vdda atest vss diodevdd_2kv
@@ -99,8 +101,10 @@ xcdec4 vdda vdda_dec cap_cmim w=75u l=75u
 cwrfin rfin vss 15f
 * RF output route, Cout to pad
 cwrfout rfout vss 15f
-* core to the Cbyp bank, about 40 um of 10 um wide Metal5 and TopMetal1
-rwed ed ed_rt 0.05
+* Core to the VSSRF pads through the Cbyp bank: the partial inductance of the
+* floorplanned path, TopMetal1 feed, plates and Metal5 straps (layout/bank.py)
+lbank ed ed_bank 68p
+rwed ed_bank ed_rt 0.05
 cwed ed vss 10f
 * test pin route from the mux to its pad
 rwatest atest_pad atest 5

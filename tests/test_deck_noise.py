@@ -22,13 +22,24 @@ def noise_lines(deck, first=r"^noise v\(rfout\) vp1 .*$", last=r"^\* STABILITY")
     return text[start.start():stop.start()]
 
 
-# the mount's bonds, which its band cases alter, stand here on their own loops
-BONDS = [f"{name} bond_{name} 0 0.5n\nr{name} bond_{name} 0 1" for name in
-         ("lb_rf1", "lb_rf2", "lb_rf3", "lb_rf4", "lb_dd", "lb_da1", "lb_da2", "lb_ss1", "lb_ss2", "lb_ss3")]
+# the mount's bonds, links and couplings, which its band cases alter, stand here on
+# their own loops, and the bank's path in a subcircuit of its own
+WIRES = ("rf1", "rf2", "in", "rf3", "rf4", "dd", "da1", "da2", "ss1", "out", "ss2", "ss3")
+BONDS = [f"lb_{name} bond_{name} link_{name} 0.5n\nrb_{name} link_{name} 0 1" for name in WIRES] + [
+    "k_in_dd lb_in lb_dd 0",
+    "k_dd_da2 lb_dd lb_da2 0",
+    ".param kbond = 0.3",
+    ".csparam kbond = {kbond}",
+    ".subckt bank a",
+    "lbank a b 68p",
+    "rbank b 0 1",
+    ".ends bank",
+    "xdut bank_top bank",
+]
 
 
 def mount_lines():
-    return noise_lines("benches/mount.sp", r"^\* BAND CASES", r"^\* KICKS")
+    return noise_lines("benches/mount.sp", r"^\* BAND CASES", r"^\* PAD IMPEDANCE")
 
 
 def pad(tmp_path, temp_c, lines, extra=()):
@@ -86,9 +97,12 @@ def test_rn_is_referred_to_290_kelvin(tmp_path):
 @pytest.mark.parametrize("temp_c, expected", PAD.items())
 def test_mount_reads_the_pad_at_each_temperature(tmp_path, temp_c, expected):
     found = pad(tmp_path, temp_c, mount_lines(), BONDS)
-    for case in ("025", "075"):
+    cases = [f"reference_{bond}_bank{scale}" for bond in (25, 75) for scale in (1, 2)]
+    cases += [f"short_{bond}_bank1" for bond in (25, 75)]
+    for case in cases:
         assert found[f"nf_db_{case}"] == pytest.approx(expected, abs=0.005)
         assert found[f"nf_sp_db_{case}"] == pytest.approx(expected, abs=0.005)
         assert found[f"nfmin_db_{case}"] == pytest.approx(expected, abs=0.005)
-    assert found["nf_db"] == pytest.approx(expected, abs=0.005)
-    assert found["s21_min_db"] == pytest.approx(-6.0206, abs=1e-3)
+    for prefix in ("", "short_"):
+        assert found[f"{prefix}nf_db"] == pytest.approx(expected, abs=0.005)
+        assert found[f"{prefix}s21_min_db"] == pytest.approx(-6.0206, abs=1e-3)

@@ -6,7 +6,7 @@
 name = "published"
 words = ["BETA=100", "RS=50", "F=2.45e9"]
 status = 0
-output = ["ls_nh = 0.300", "emitters = 100", "replica_units = 2", "ic_ma = 5.043"]
+output = ["ls_nh = 0.380", "emitters = 100", "replica_units = 2", "ic_ma = 5.031"]
 
 [[case]]
 name = "ls_with_suffix"
