@@ -102,9 +102,11 @@ cwrfin rfin vss 15f
 * RF output route, Cout to pad
 cwrfout rfout vss 15f
 * Core to the VSSRF pads through the Cbyp bank: the partial inductance of the
-* floorplanned path, TopMetal1 feed, plates and Metal5 straps (layout/bank.py)
-lbank ed ed_bank 68p
-rwed ed_bank ed_rt 0.05
+* floorplanned path, TopMetal1 feed, plates and Metal5 straps (layout/bank.py).
+* With the inductor on ed itself the model bench's DC sweep of the code took
+* six times as long.
+rwed ed ed_bank 0.05
+lbank ed_bank ed_rt 68p
 cwed ed vss 10f
 * test pin route from the mux to its pad
 rwatest atest_pad atest 5

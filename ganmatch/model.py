@@ -32,7 +32,7 @@ RESISTORS = {"rbyp": "xrbyp", "rq": "xrq"}
 # the ESD diodes at each RF pad, by the pad's net; the model holds their capacitance
 ESD = {"c_esd_in": ("rfin", ("xesd_in_p", "xesd_in_n")), "c_esd_out": ("rfout", ("xesd_out_p", "xesd_out_n"))}
 COILS = {"lsh": "xlsh", "lg": "xlg", "ls": "xls", "ld": "xld"}
-WIRES = {"cw_in": "cwrfin", "cw_out": "cwrfout", "cw_ed": "cwed", "rwed": "rwed"}
+WIRES = {"cw_in": "cwrfin", "cw_out": "cwrfout", "cw_ed": "cwed", "lbank": "lbank", "rwed": "rwed"}
 
 
 class ModelError(testbench.BenchError):

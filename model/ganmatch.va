@@ -6,7 +6,7 @@
 module ganmatch_lna(rfin, rfout, gnd);
   inout rfin, rfout, gnd;
   electrical rfin, rfout, gnd;
-  electrical g1, lg_mid, b1, bi, ei, e1, ls_mid, ed, ed_rt, ed_byp;
+  electrical g1, lg_mid, b1, bi, ei, e1, ls_mid, ed, ed_bank, ed_rt, ed_byp;
   electrical bp, casc, b2, e2, c2, ld_mid, lsh_mid, vdd, vb, vcas;
 
   // BIAS AGAINST CODE
@@ -53,6 +53,7 @@ module ganmatch_lna(rfin, rfout, gnd);
   parameter real ls = 0.3e-9 from (0:inf);
   parameter real cbyp = 176e-12 from (0:inf);
   parameter real rbyp = 3 from (0:inf);
+  parameter real lbank = 68e-12 from [0:inf);
   parameter real rwed = 0.05 from (0:inf);
   parameter real rdeg = 60 from (0:inf);
   parameter real rfeed = 5e3 from (0:inf);
@@ -144,7 +145,8 @@ module ganmatch_lna(rfin, rfout, gnd);
     I(ed, gnd) <+ cw_ed * ddt(V(ed, gnd));
     I(ed, gnd) <+ V(ed, gnd) / rdeg;
     I(ed, gnd) <+ white_noise(kt4 / rdeg, "re_bypassed");
-    I(ed, ed_rt) <+ V(ed, ed_rt) / rwed;
+    I(ed, ed_bank) <+ V(ed, ed_bank) / rwed;
+    V(ed_bank, ed_rt) <+ lbank * ddt(I(ed_bank, ed_rt));
     I(ed_rt, ed_byp) <+ V(ed_rt, ed_byp) / rbyp;
     I(ed_rt, ed_byp) <+ white_noise(kt4 / rbyp, "rbyp");
     I(ed_byp, gnd) <+ cbyp * ddt(V(ed_byp, gnd));

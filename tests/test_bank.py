@@ -78,6 +78,6 @@ def test_the_netlist_carries_the_estimate():
     pieces, _, _ = bank.floorplan()
     estimate_ph = bank.inductance(pieces) * 1e12
     netlist = (ROOT / "circuits/ganmatch.sp").read_text()
-    match = re.search(r"^lbank ed ed_bank (\d+)p", netlist, re.MULTILINE)
+    match = re.search(r"^lbank ed_bank ed_rt (\d+)p", netlist, re.MULTILINE)
     assert match, "circuits/ganmatch.sp has no lbank"
     assert int(match.group(1)) == round(estimate_ph)

@@ -86,6 +86,7 @@ def test_circuit_passives_from_the_circuit():
     assert plain["lg"] == pytest.approx(5.4e-9)
     assert plain["lsh"] == pytest.approx(15e-9)
     assert plain["rwed"] == pytest.approx(0.05)
+    assert plain["lbank"] == pytest.approx(68e-12)
 
 
 @pytest.mark.parametrize("old, new", [
