@@ -84,28 +84,64 @@ echo "$esd_names[2] junction at 1 pA to 10 mA, a decade apart, $esd_tables[12-22
 echo "esd_vdd_v_1ua = $esd_tables[7]"
 echo "esd_vss_v_1ua = $esd_tables[18]"
 
-* POWER SWEEP
-* A single tone at 2.45 GHz. Each step is a transient from its own operating
-* point and starts with a reset, which ngspice-45 needs after a transient in a
-* deck with mutual inductors and which drops every alter, so the code and the
-* tone are set again. Steps are 2 dB apart on the even grid, and 1 dB apart from
-* 0.5 dB of compression until the 1 dB point is passed.
-* The gain is the output's fundamental against half the source's EMF. The fft
-* covers exactly 24 periods in 1024 samples, and the step limit defaults to the
-* sample interval. The simulator's steps sit off that grid, and linearize's
-* interpolation costs about 0.02 dB of gain wherever they are as long as the
-* sample, so the gain reads that much low at low power and less where the drive
-* shortens the steps.
-* Rectification at Q1's base shifts its bias, and at +6 dBm on tt the fundamental
-* was within 0.03% and Q1's reverse VBE peak within 1% of their values at 50 ns
-* after a 20 ns lead. The peaks are read over the window.
-let window = 24 / 2.45e9
-let sample = window / 1024
+* TWO TONES
+* As in iip3.sp, -30 dBm from each tone, 20 ns to settle, then exactly one
+* period of the 10 MHz spacing in 8192 samples, so that every tone falls on a
+* bin. Bin k is k times 10 MHz. The two tones run ahead of the sweep, which
+* tightens the tolerances.
+echo "two tones at -30 dBm each"
+set specwindow = none
+reset
+alter @vcode[dc] = $best_code
+alter @vtone_low[sin] = [ 0 20m 2.44e9 ]
+alter @vtone_high[sin] = [ 0 20m 2.45e9 ]
+save v(board_out)
+let window = 100n
+let sample = window / 8192
 let lead = 20n
 let t_stop = lead + window - sample
+tran $&sample $&t_stop $&lead
+linearize v(board_out)
+fft v(board_out)
+let out = mag(v(board_out))
+let low_product = out[243]
+let low_tone = out[244]
+let high_tone = out[245]
+let high_product = out[246]
+let iip3_gain = 20 * log10(low_tone / 10m)
+let product = low_product
+if high_product gt low_product
+  let product = high_product
+end
+let im3_dbc = 20 * log10(product / low_tone)
+let iip3_low = -30 + 10 * log10(low_tone / low_product)
+let iip3_high = -30 + 10 * log10(high_tone / high_product)
+let iip3_dbm = iip3_low
+if iip3_high lt iip3_low
+  let iip3_dbm = iip3_high
+end
+echo "iip3_gain_db = $&iip3_gain"
+echo "im3_dbc = $&im3_dbc"
+echo "iip3_dbm = $&iip3_dbm"
+
+* POWER SWEEP
+* A single tone at 2.45 GHz, 2 dB steps on the even grid and 1 dB steps from 0.5
+* dB of compression until the 1 dB point is passed. Each step is a transient
+* from its own operating point after a reset, which ngspice-45 needs after a
+* transient in a deck with mutual inductors and which drops every alter, so the
+* code and the tone are set again. The fft covers exactly 12 periods after the
+* 20 ns lead in 512 samples, and the peaks are read over the same window. The
+* step limit is 1/33 of a period, as in iip3.sp.
+* Rectification at Q1's base shifts its bias for tens of ns. After the lead at
+* +6 dBm on tt, the fundamental was within 0.2% and Q1's reverse VBE peak within
+* 1.1% of their values 25 ns later.
+let window = 12 / 2.45e9
+let sample = window / 512
+let step_limit = window / 400
+set window = $&window
 set sample = $&sample
-set lead = $&lead
-set t_stop = $&t_stop
+set step_limit = $&step_limit
+set lead = 20n
 set powers = ( )
 set gains = ( )
 set vbe_forward = ( )
@@ -114,7 +150,6 @@ set pad_peaks = ( )
 set esd_margins = ( )
 set esd_currents = ( )
 set bvebo = 1.0 ; npn13G2's minimum at 1 uA, SG13G2 Process Specification section 3.1
-set specwindow = none
 set power = -40
 set step = 0
 set passed = 0
@@ -128,9 +163,33 @@ while $power le 6
   set emf = $&emf
   alter @vtone_low[sin] = [ 0 0 2.44e9 ]
   alter @vtone_high[sin] = [ 0 $emf 2.45e9 ]
+
+  * heavy drive
+  * Once Q1 is cut off over part of each cycle, from about -4 dBm, the figures
+  * depend on the tolerances. The default ones stopped slow_hot on a too-small
+  * step at +4 dBm. At tt and +4 dBm they read the gain 0.45 dB above reltol 1e-4
+  * (where gear agreed with trap) and Q1's reverse peak 4% below it, and reltol
+  * 1e-5 moved the two by another 0.4 dB and 3%. The tighter tolerances cost
+  * about three times the time, so they start at 0 dBm, below every corner's
+  * rating. The options are set after each reset, because a reset may drop them.
+  if $power ge 0
+    option reltol=1e-4 itl4=100
+  end
   save v(board_out) v(xdut.b1) v(xdut.e1) v(rfin) v(dvss)
   save @d.xdut.xesd_in_p.diodevdd_2kv[vd] @d.xdut.xesd_in_n.diodevss_2kv[vd]
-  tran $sample $t_stop $lead
+  let t_stop = $lead + $window - $sample
+  set t_stop = $&t_stop
+  tran $sample $t_stop $lead $step_limit
+
+  * A transient that stops short ends the sweep, so that no stale peak is kept.
+  set reached = 0
+  let reached = vecmax(time)
+  set reached = $&reached
+  let short = $reached lt 0.999 * $t_stop
+  if short
+    echo "error: the transient at $power dBm stopped at $reached s, short of $t_stop s"
+    break
+  end
 
   * peaks
   * Each diode's current at its peak junction voltage, interpolated on the log
@@ -178,9 +237,15 @@ while $power le 6
   set esd_current = $&esd_current
 
   * fundamental
+  * Against half the source's EMF. The simulator's steps sit off the fft's grid,
+  * so linearize's interpolation reads the gain up to 0.04 dB low where the steps
+  * are as long as the limit. The lead is the same at every step, so that this
+  * offset is common to the steps that set the 1 dB point. Cubic interpolation
+  * (interpolate() with polydegree 3) would avoid it, but it returned garbage
+  * where the steps are short against the time.
   linearize v(board_out)
   fft v(board_out)
-  let tone = mag(v(board_out))[24]
+  let tone = mag(v(board_out))[12]
   let gain = 20 * log10(tone / ($emf / 2))
   set gain = $&gain
   echo "step $step at $power dBm, gain $gain dB, Q1 VBE $forward_peak V forward and $reverse_peak V reverse, pad $pad_peak V, ESD $esd_current A"
@@ -246,8 +311,8 @@ end
 * INPUT POWER RATING
 * The highest available power at which Q1's reverse VBE peak stays under BVEBO
 * and each ESD diode's peak junction voltage under its voltage at 1 uA. Each
-* criterion's crossing is interpolated on the source's EMF, to which both peaks
-* are near proportional.
+* criterion's crossing is interpolated on the source's EMF, in which both peaks
+* are close to linear near their limits.
 set vbe_found = 0
 set esd_found = 0
 set index = 1
@@ -328,42 +393,5 @@ while $index le $last
   set index = $&index
 end
 
-* TWO TONES
-* As in iip3.sp, -30 dBm from each tone, 20 ns to settle, then exactly one
-* period of the 10 MHz spacing in 8192 samples, so that every tone falls on a
-* bin. Bin k is k times 10 MHz.
-echo "two tones at -30 dBm each"
-reset
-alter @vcode[dc] = $best_code
-alter @vtone_low[sin] = [ 0 20m 2.44e9 ]
-alter @vtone_high[sin] = [ 0 20m 2.45e9 ]
-save v(board_out)
-let window = 100n
-let sample = window / 8192
-let lead = 20n
-let t_stop = lead + window - sample
-tran $&sample $&t_stop $&lead
-linearize v(board_out)
-fft v(board_out)
-let out = mag(v(board_out))
-let low_product = out[243]
-let low_tone = out[244]
-let high_tone = out[245]
-let high_product = out[246]
-let iip3_gain = 20 * log10(low_tone / 10m)
-let product = low_product
-if high_product gt low_product
-  let product = high_product
-end
-let im3_dbc = 20 * log10(product / low_tone)
-let iip3_low = -30 + 10 * log10(low_tone / low_product)
-let iip3_high = -30 + 10 * log10(high_tone / high_product)
-let iip3_dbm = iip3_low
-if iip3_high lt iip3_low
-  let iip3_dbm = iip3_high
-end
-echo "iip3_gain_db = $&iip3_gain"
-echo "im3_dbc = $&im3_dbc"
-echo "iip3_dbm = $&iip3_dbm"
 .endc
 .end

@@ -1,4 +1,4 @@
-* mount_stability: whole circuit on the reference mount at its trimmed code, mu to 20 GHz
+* mount_stability: whole circuit on the reference mount and on one short of pads at its trimmed code, mu to 20 GHz
 .include circuits/ganmatch.sp
 * a 1 Tohm shunt on every node keeps the long rppd chains from a singular matrix
 .option rshunt=1e12

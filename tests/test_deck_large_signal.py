@@ -9,7 +9,7 @@ from ganmatch import spice
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/large_signal.sp"
 
-# BOLTZMANN'S VOLTAGE AT 27 C
+# THERMAL VOLTAGE AT 27 C
 THERMAL_V = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 # CUBIC STAGE
@@ -97,9 +97,9 @@ def whole(tmp_path_factory):
 
 def test_small_signal_gain(whole):
     # The lowest step, -40 dBm, is 1e-4 mW into the stage. Linearize's interpolation
-    # reads up to 0.025 dB low.
+    # reads up to 0.04 dB low.
     assert whole["gain_power_dbm"] == -40
-    assert whole["gain_db"] == pytest.approx(20 * math.log10(SLOPE / 2 * (1 - 1e-3)) - 0.0125, abs=0.0125)
+    assert whole["gain_db"] == pytest.approx(20 * math.log10(SLOPE / 2 * (1 - 1e-3)) - 0.02, abs=0.02)
 
 
 def test_compression_point(whole):
@@ -116,7 +116,7 @@ def test_intercept(whole):
     fundamental = SLOPE * tone - 2.25 * CUBE * tone ** 3
     product = 0.75 * CUBE * tone ** 3
     assert whole["iip3_dbm"] == pytest.approx(-30 + 10 * math.log10(fundamental / product), abs=0.1)
-    assert whole["iip3_gain_db"] == pytest.approx(20 * math.log10(fundamental / 2 / tone) - 0.0125, abs=0.0125)
+    assert whole["iip3_gain_db"] == pytest.approx(20 * math.log10(fundamental / 2 / tone) - 0.02, abs=0.02)
 
 
 def test_diode_table(whole):
@@ -154,6 +154,15 @@ def test_rating_by_the_diode(tmp_path):
     assert found["rating_limit"] == 2
 
 
+def test_a_short_transient_ends_the_sweep(tmp_path):
+    # a step that stops at 22 ns, short of its window, must not leave the last step's peaks
+    lines = control_lines()
+    tran = "tran $sample $t_stop $lead $step_limit"
+    assert tran in lines, "the sweep's transient has moved"
+    with pytest.raises(spice.SpiceError, match="transient at -40 dBm stopped"):
+        cubic(tmp_path, lines.replace(tran, "tran $sample 22n $lead $step_limit"), name="short")
+
+
 def figures(tmp_path, powers, gains, name):
     """The deck's figure lines on a made-up sweep, far from every rating limit."""
     count = len(powers)
@@ -168,7 +177,7 @@ def figures(tmp_path, powers, gains, name):
         "set bvebo = 1.0",
         "set last = $#powers",
     ])
-    lines = control_lines(first=r"^\* SMALL-SIGNAL GAIN", last=r"^\* TWO TONES")
+    lines = control_lines(first=r"^\* SMALL-SIGNAL GAIN")
     # batch mode wants one analysis
     deck = "\n".join(["* figures alone", "r1 a 0 1", ".control", "op", lists, lines, ".endc", ".end", ""])
     return spice.values(spice.run(deck, tmp_path, name, minutes=1))
