@@ -21,15 +21,16 @@ Design
      (ΔVBE/R, start-up)   ▲ t[4:0]          Qref, VB     │  Q1, 100 units, Cex
                           │                 │ Rfeed ─────┼──► base ◄── Lg ◄── Cin ◄─┬── RFIN
                           │                 │            │  emitter ─ Ls ─ Re, Rbyp·Cbyp │
-   SCLK SDI LOAD RSTN ─► ctrl (VDDD) ─► buffers, level shifters                Lsh to VSSRF
+   SCLK SDI LOAD RSTN ─► ctrl (VDDD) ─► buffers, level shifters                  Lsh to VSS
                                             │       50·Rfeed ──► Q3 replica + Q4 cascode (Vcas_t)
                                             └──► test_mux: Q4 collector ─► ATEST, or ─► VDDA
 
 - Q1 is 100 npn13G2 units of Nx = 1 at about 50 uA each, so rb is about 1 ohm
-  (0.95 ohm at tt in the model bench of the signoff run of b1f9c0f).
+  (0.95 ohm at tt in the model bench of the signoff run of 4ffcc8b).
   Cex (97 fF) tops up its base-emitter capacitance, and Lg (5.4 nH) and Ls
-  (0.3 nH on the die, with 0.08 to 0.24 nH of VSSRF bonds on the mount) set
-  the input match. A 15 nH shunt coil grounds RFIN for its ESD diodes.
+  set the input match. Ls is 0.38 nH, the Cbyp bank's path to the VSSRF pads
+  adds 68 pH, and VSSRF's bonds add 0.08 to 0.24 nH on the mount. A 15 nH
+  shunt coil grounds RFIN on VSS for its ESD diodes.
 - Re (60 ohm, a 4-by-4 group) degenerates Q1 by about 11 VT at DC and is
   bypassed by 177 pF in series with 3 ohm. The resistor makes the emitter lossy
   below the Ls-Cbyp resonance, where a capacitive emitter would give Q1 a
@@ -43,9 +44,9 @@ Design
 - The output tank (Ld 1 nH, Ct 3.4 pF, Rq 252 ohm) has a loaded Q of about 3.2,
   and Cout with Ct matches it to 50 ohm. Its RF current returns through the
   VDDA pads, because the block's decoupling (34 pF) sits behind 30 ohm.
-- The input loop returns on its own ground VSSRF (Cbyp, the shunt coil and
-  RFIN's diode to ground), and everything else on VSS, so no inductance on
-  the die is common to the input and the output.
+- Q1's emitter current returns through the Cbyp bank on its own ground
+  VSSRF, and everything else on VSS, so no inductance on the die or in the
+  bonds is common to the emitter and the rest of the circuit.
 - The core (Q1 to Q4, the DAC and the mirror) is drawn (306 by 218 um). The
   coils, Cin, Cbyp, the decoupling and the tank stay outside it.
 
@@ -62,7 +63,7 @@ Ports
    * - RFIN, RFOUT
      -
      - 50 ohm RF ports, AC coupled by MIM, with the kit's ESD diode pair.
-       RFIN has a DC path to VSSRF through the shunt coil.
+       RFIN has a DC path to VSS through the shunt coil.
    * - VDDA
      - 1.71 to 1.89 V
      - analog supply
@@ -74,8 +75,7 @@ Ports
      - substrate, and every return but the input loop's
    * - VSSRF
      -
-     - return of the input loop: Cbyp, the shunt coil and RFIN's diode to
-       ground
+     - return of Q1's emitter current through the Cbyp bank
    * - ATEST
      - VDDA
      - test pin, forced by the tester at 1.4 to 1.6 V, sinks Ic/50 in mode 01
@@ -95,7 +95,7 @@ in seven cycles before. A mode change opens both test-mux gates for two SCLK
 cycles before the new one closes, so the tester gives four more SCLK cycles
 after LOAD. The routed register meets its timing at 10 MHz with the tester
 moving SDI and LOAD a quarter period after SCLK falls (flow bench, signoff
-run of b1f9c0f).
+run of 4ffcc8b).
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ run of b1f9c0f).
 The tester trims at 27 C and 1.80 V. In mode 01 with ATEST at 1.5 V it finds
 by successive approximation the highest code that keeps 50 times the pin
 current at or below the target, and keeps that code or the next, whichever is
-nearer. The target is 5.04 mA (``make size BETA=100 RS=50 F=2.45e9``). ATEST must be forced
+nearer. The target is 5.03 mA (``make size BETA=100 RS=50 F=2.45e9``). ATEST must be forced
 only once VDDA is up: with VDDA off, a tester holding ATEST at 1.5 V drives
 5.2 to 6.6 mA into the pin (supply-order bench, see ATEST with VDDA off). A
 reset should be given only with the register in a dump mode, because it
@@ -151,7 +151,7 @@ Every transistor bench is a plain ngspice deck in ``benches/``, which
 ``signoff sim signoff/ganmatch.toml BENCH --corner CORNER`` runs as CI does.
 The trim search is written once, in ``benches/search.inc``: the tester's
 successive approximation at 27 C and 1.80 V in mode 01 with ATEST at 1.5 V,
-against make size's 5.0431 mA. Every deck that runs the part at its trimmed
+against make size's 5.0308 mA. Every deck that runs the part at its trimmed
 code includes it, and so do the trim and model commands.
 
 .. list-table::
@@ -194,12 +194,27 @@ code includes it, and so do the trim and model commands.
      - ``iip3_dbm``
    * - ``mount``
      - deck
-     - code search, bonds at 0.25 and 0.75 nH, kicks on plain elements
-     - NF, S21, S11, ``kick_ratio``
+     - code search, every bond at 0.25 and 0.75 nH with the bank's path at
+       its estimate and twice it, the mount short of pads, the pad impedance,
+       kicks on plain elements
+     - NF, S21, S11, ``short_*``, ``zpad_re``, ``zpad_im``, ``kick_ratio``
    * - ``mount_stability``
      - deck
-     - code search, sp from 0.1 to 20 GHz with every bond at 0 and 1 nH
-     - ``mu_min``, ``mu_gain_band_min``
+     - code search, sp from 0.1 to 20 GHz with every bond at 0 and 1 nH, and
+       on the mount short of pads at 0.25, 0.5 and 1 nH, the bank's path at
+       its estimate and twice it
+     - ``mu_min``, ``mu_gain_band_min``, ``mu_short_min``,
+       ``mu_short_gain_band_min``
+   * - ``ratings``
+     - deck
+     - sweeps of VDDA and ATEST against BVCEO, the pad diodes, the operating
+       points in both modes and with VDDD off (no row, so not run in CI)
+     - ``vdda_at_bvceo_mode00``, ``atest_at_bvceo``, ``dio_*``, currents
+   * - ``large_signal``
+     - deck
+     - on the reference mount: a power sweep at 2.45 GHz and two tones (no
+       row, so not run in CI)
+     - ``ip1db_dbm``, ``iip3_dbm``, peaks at Q1 and the pad
    * - ``line``
      - deck
      - .op at VDDA of 1.71 and 1.89 V (no row, so not run in CI)
@@ -255,9 +270,9 @@ corner, the wire capacitance of the extracted core, and the DAC's current
 against code at 27 C, from which Iu and the fixed part are fitted. It then
 simulates the model and the transistors side by side.
 
-The model against the transistors at each corner, from the model bench of the
-signoff run of b1f9c0f (``signoff run signoff/ganmatch.toml``), on the
-extracted core. The NF error is the row ``model_nf`` (at most 0.4 dB). The S21 error is
+The model against the transistors at each corner, from the model bench at
+the five corners (``signoff sim``, on 4c84d60), on the extracted core. The
+NF error is the row ``model_nf`` (at most 0.4 dB). The S21 error is
 the largest difference over 2.4 to 2.5 GHz, and the Ic error the largest over
 codes 0, 8, 16, 24 and 31 of the model, fitted at 27 C, against the
 transistors at the corner.
@@ -276,47 +291,49 @@ transistors at the corner.
      - Ic error (%)
    * - tt
      - 16
-     - 1.404
-     - 1.315
-     - 0.090
-     - 17.62
-     - 0.24
+     - 1.431
+     - 1.340
+     - 0.091
+     - 16.39
+     - 0.22
      - 0.01
    * - slow_cold
      - 25
-     - 1.259
-     - 1.120
-     - 0.139
-     - 16.38
-     - 0.26
+     - 1.283
+     - 1.142
+     - 0.141
+     - 15.35
+     - 0.24
      - 0.06
    * - slow_hot
      - 25
-     - 1.999
-     - 1.843
-     - 0.156
-     - 15.92
-     - 0.33
-     - 0.72
+     - 2.033
+     - 1.875
+     - 0.158
+     - 14.95
+     - 0.30
+     - 0.71
    * - fast_hot
      - 8
-     - 1.487
-     - 1.430
-     - 0.057
-     - 17.37
-     - 0.15
-     - 0.98
+     - 1.514
+     - 1.457
+     - 0.058
+     - 15.99
+     - 0.14
+     - 0.99
    * - fast_cold
      - 8
-     - 0.986
-     - 0.937
-     - 0.049
-     - 17.44
-     - 0.24
+     - 1.006
+     - 0.955
+     - 0.050
+     - 16.05
+     - 0.21
      - 1.43
 
-The model reads the noise figure 0.05 to 0.16 dB low and S21 0.16 to 0.33 dB
-high. About 0.06 dB of the gap at tt is the noise of the parasitic base
+The model reads the noise figure 0.05 to 0.16 dB low and S21 0.14 to 0.30 dB
+high. The model carries the bank's path (``lbank``) in series with Rbyp; without
+it the model read S21 0.69 to 0.78 dB high (model bench of the signoff run of
+4ffcc8b). About 0.06 dB of the gap at tt is the noise of the parasitic base
 resistance rbp, which ngspice's VBIC puts across the emitter resistance and the
 model does not copy. Q1's fixed overlap capacitances (0.21 fF base-emitter and
 0.59 fF base-collector a unit) are not among the operating-point figures, so
@@ -329,7 +346,7 @@ The planted fault ``dac_fixed_part`` (the DAC's fixed part drawn with 24 units
 instead of 48) moves the model's bias figure: on the schematic at tt
 (``make case CASE=dac_fixed_part BENCH=model CORNER=tt``) the fitted fixed
 part reads 24.05 units and the trimmed current 4.34 mA at code 31. Without
-the fault the model bench of the signoff run of b1f9c0f reads 48.17 units and
+the fault the model bench of the signoff run of 4ffcc8b reads 48.17 units and
 5.04 mA at code 16 on the extracted core. The schematic run without the fault was not made.
 
 Records too long for CI come from the model (``make sweeps``, records in
@@ -346,7 +363,7 @@ Control logic
 
 The register (``rtl/ganmatch_ctrl.sv``) is checked by two Icarus benches that
 the ``logic`` command runs, and it is taken through the kit's OpenROAD flow by
-the ``flow`` command. Figures from the signoff run of b1f9c0f, which gives
+the ``flow`` command. Figures from the signoff run of 4ffcc8b, which gives
 the release run's figures again.
 
 .. list-table::
@@ -390,7 +407,7 @@ Curves
 .. figure:: curves/s_parameters.png
 
    S21 and S11 of the extracted core at the five corners, from the sp analysis
-   of lna_sp (signoff run of b1f9c0f).
+   of lna_sp (signoff run of 4ffcc8b).
 
 .. figure:: curves/nf_frequency.png
 
@@ -415,12 +432,12 @@ Curves
 .. figure:: curves/startup.png
 
    Reference current after VDDA passes 1.71 V (extracted core, signoff run of
-   b1f9c0f).
+   4ffcc8b).
 
 .. figure:: curves/testpin_mismatch.png
 
    Test-pin error of 20 mismatch samples at tt (extracted core, signoff run of
-   b1f9c0f).
+   4ffcc8b).
 
 Layout
 ------
@@ -438,9 +455,10 @@ Layout
 Integration
 -----------
 
-The amplifier and its control register are placed as one IP. The input loop
-(the emitter bypass bank Cbyp, the shunt coil at RFIN and RFIN's diode to
-ground) returns on its own ground VSSRF, and every other return is on VSS.
+The amplifier and its control register are placed as one IP. Q1's emitter
+current returns through the bypass bank Cbyp on its own ground VSSRF, and
+every other return is on VSS, the shunt coil at RFIN and RFIN's diode to ground
+included.
 The chip provides the pads, the rail clamp between VDDA and VSS and the IO
 cells of the logic pins.
 
@@ -458,9 +476,9 @@ Pins
      - Pads
    * - RFIN
      - RF input
-     - VDDA, returns on VSSRF
+     - VDDA, returns on VSS
      - 50 ohm, AC coupled by Cin. The shunt coil (15 nH) holds the pin at
-       VSSRF, so no DC is applied to it.
+       VSS, so no DC is applied to it.
      - 1
    * - RFOUT
      - RF output
@@ -541,7 +559,7 @@ pair of diodevss_2kv joins VSSRF to VSS.
      - Diode to ground
    * - RFIN
      - diodevdd_2kv
-     - diodevss_2kv to VSSRF
+     - diodevss_2kv to VSS
    * - RFOUT
      - diodevdd_2kv
      - diodevss_2kv to VSS
@@ -554,9 +572,9 @@ pair of diodevss_2kv joins VSSRF to VSS.
 
 The rail clamp between VDDA and VSS is the chip's, not the block's. A
 discharge into a pad reaches VDDA through its diode and must find the clamp
-there. RFIN's discharge to ground lands on VSSRF and crosses to VSS and the
-clamp through the anti-parallel pair, which also holds VSSRF within one diode
-drop of VSS. VDDD and the logic pins carry no protection in the block, so they
+there. RFIN's discharge to ground lands on VSS beside the shunt coil. A
+discharge into VSSRF crosses to VSS and the clamp through the anti-parallel
+pair, which also holds VSSRF within one diode drop of VSS. VDDD and the logic pins carry no protection in the block, so they
 reach their pads through the chip's IO cells, which bring their own clamps
 (the kit's sg13g2_io library).
 
@@ -615,8 +633,8 @@ was simulated at the five corners, the lowest is taken and rounded down.
    * - ATEST
      - -0.3 V
      - 2.0 V, at most VDDA + 0.3 V
-     - In mode 01 Q4's VCE reaches BVCEO with the pin at 2.08 V at slow_cold
-       (2.37 V at fast_hot). Past VDDA + 0.3 V or below VSS - 0.3 V the pin's
+     - In mode 01 Q4's VCE reaches BVCEO with the pad at 2.07 V at slow_cold
+       (2.36 V at fast_hot). Past VDDA + 0.3 V or below VSS - 0.3 V the pin's
        diodes conduct.
    * - RFIN, RFOUT, DC
      - -0.3 V
@@ -624,22 +642,85 @@ was simulated at the five corners, the lowest is taken and rounded down.
      - Forward conduction of the pad's diodes.
    * - Input power at RFIN from 50 ohm
      -
-     - +4 dBm
-     - The pad's peak reaches 0.5 V, where RFIN's diode to VSSRF passes
-       about 1 uA at 85 C. An estimate from the diode, not a large-signal
-       run.
+     - +2 dBm
+     - Q1's reverse base-emitter peak reaches 1.0 V (BVEBO) at +2.05 dBm at
+       tt and +2.36 dBm at slow_hot on the reference mount, before RFIN's
+       diodes pass 1 uA peak (+4.9 dBm at slow_hot). From the large-signal
+       deck, see Large signal.
    * - VSSRF to VSS
      - -0.3 V
      - 0.3 V
      - Forward conduction of the anti-parallel pair.
 
-The VCE limits come from DC sweeps of VDDA (1.5 to 2.8 V) and of the tester's
-force on ATEST (0.8 to 2.8 V in mode 01) at each corner, with the largest
-collector-emitter voltage of every npn13G2 in the circuit, on the DC
-operating points described under Supply currents. The diodes' conduction
-comes from a DC sweep of the kit's diodevss_2kv and diodevdd_2kv (dio_tt),
-which pass 1 nA at 0.28 to 0.29 V and 1 uA at 0.53 to 0.56 V forward at 85 C,
-and 1 uA at 0.65 to 0.67 V at 27 C.
+The ratings deck (``benches/ratings.sp``, ``make ratings CORNER=...``)
+gives these limits at each corner. It sweeps VDDA from 1.5 to 2.8 V in mode 00
+and in mode 01, and the tester's force on ATEST from 0.8 to 2.8 V in mode 01,
+and prints where the largest collector-emitter voltage of any npn13G2 first
+reaches 1.4 V and which transistor it is: the collector of the reference's
+pair for VDDA (2.39 V at fast_cold, 2.51 V at slow_hot, in both modes) and Q4
+for ATEST. It also sweeps the kit's diodevss_2kv and diodevdd_2kv on their
+own, which pass 1 nA at 0.28 to 0.29 V and 1 uA at 0.53 to 0.56 V forward at
+85 C, 1 uA at 0.64 to 0.67 V at 27 C and 0.78 to 0.79 V at -40 C. Figures
+from ``signoff sim`` at the five corners on 4ffcc8b, extracted core.
+
+Large signal
+~~~~~~~~~~~~
+
+The large-signal deck (``benches/large_signal.sp``, ``make large_signal``,
+outside CI) drives the part on the reference mount from a 50 ohm source at
+the RF bond's board end, with every bond at 0.5 nH, and steps a 2.45 GHz tone
+from -40 to +6 dBm of available power. Each step reads the gain from an fft of
+the output and the peaks of Q1's base-emitter voltage, of the RFIN pad and of
+the current in RFIN's diodes. Two tones at 2.44 and 2.45 GHz give IIP3 as in
+the ``iip3`` bench. Figures from ``signoff sim`` on the extracted core, on
+71ed4c4:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Unit
+   * - Gain at -40 dBm
+     - 16.94
+     - 15.52
+     - not run
+     - dB
+   * - Input 1 dB compression point
+     - -18.96
+     - -16.78
+     - not run
+     - dBm
+   * - Output 1 dB compression point
+     - -3.02
+     - -2.26
+     - not run
+     - dBm
+   * - IIP3, two tones of -30 dBm
+     - -9.85
+     - -7.83
+     - not run
+     - dBm
+   * - Q1's reverse base-emitter peak at +4 dBm
+     - 1.56
+     - 1.46
+     - not run
+     - V
+   * - Input power where that peak reaches 1.0 V
+     - +2.05
+     - +2.36
+     - not run
+     - dBm
+
+The fast_cold run takes over 25 minutes of CPU and had not finished for this
+release, so that column is open (``signoff/pending``). The rating of +2 dBm is
+the lower of the two corners run, rounded down. At that power the
+pad's peak stays below 0.5 V, where RFIN's diodes pass under 1 uA even at
+85 C, so the diodes do not set it. IIP3 on the mount is 0.5 dB lower than at
+the pads on an ideal ground at tt (-9.30 dBm, the ``iip3`` row).
 
 Supply currents
 ~~~~~~~~~~~~~~~
@@ -655,19 +736,23 @@ Supply currents
    * - VDDA, test mode off
      - 5.53 mA
      - 6.71 mA (fast_hot)
-     - whole bench, ``idd_ma``
+     - whole bench, ``idd_ma``; ratings deck, ``idda_mode00_ma``
    * - VDDA, test mode on
      - 5.43 mA
-     - 6.59 mA (fast_hot)
-     - DC operating points
+     - 6.58 mA (fast_hot)
+     - ratings deck, ``idda_mode01_ma``
    * - ATEST, test mode on, into the pin
      - 0.101 mA
      - 0.122 mA (fast_hot)
-     - DC operating points
+     - ratings deck, ``iatest_mode01_ua``
    * - VDDD, buffers and level shifters, either mode
      - 0.9 nA
      - 55 nA (fast_hot)
-     - DC operating points
+     - ratings deck, ``iddd_mode00_na`` and ``iddd_mode01_na``
+   * - VDDA with VDDD off, after VDDA's ramp
+     - 4.24 mA
+     - 5.82 mA (fast_hot)
+     - ratings deck, ``idda_vddd_off_ma``
    * - VDDD, register at rest
      -
      - 0.08 uA (slow library, 125 C)
@@ -677,26 +762,29 @@ Supply currents
      - 15 uA (slow, 1.08 V) to 19 uA (fast, 1.32 V)
      - flow bench, power report
 
-Commit 6c2477c holds the same DC circuit as 737b670: the changes after it
-(the bypass resistor, the damped decoupling, the coils and the dummies) carry
-no DC current, and the CI run of 737b670 reads the same 5.53 mA at tt. The
-whole bench (``signoff sim signoff/ganmatch.toml whole --corner tt
---samples 0``, and the same at fast_hot, on 6c2477c) powers the circuit up,
-loads the tester's code in mode 00 and averages the VDDA current before the
-tone, on the extracted core with the other blocks as schematic. The DC
-operating points were made on 6c2477c with the netlists that signoff hands
-the supply-order bench at each corner (the core extracted with capacitance
-only, so that its DC equals the schematic's, and the other blocks as
-schematic), at the tester's code (16
-at tt, 25 at the slow corners, 8 at the fast ones), with the register's
+The whole bench powers the circuit up, loads the tester's code in mode 00 and
+averages the VDDA current before the tone (signoff run of 4ffcc8b). The
+ratings deck (``benches/ratings.sp``, ``make ratings CORNER=...``, outside CI)
+prints the DC operating points at the tester's code with the register's
 outputs held as sources, ATEST forced at 1.5 V through 100 ohm and both RF
-ports terminated. In test mode off they read the same 5.53 and 6.71 mA as the
-whole bench. Test mode moves the replica's current from VDDA to the pin and
-adds nothing else. The register is not in these netlists (it runs as RTL), so
-its current is the OpenROAD power report of the routed register with its
-parasitics (``signoff sim signoff/ganmatch.toml flow``, on 6c2477c), with
-OpenSTA's default activity on the inputs. Once loaded the register sits with
-SCLK stopped and draws only its leakage.
+ports terminated, on the extracted core with the other blocks as schematic
+(``signoff sim`` at the five corners on 4ffcc8b). In
+test mode off it reads the same currents as the whole bench. Test mode moves
+the replica's current from VDDA to the pin and adds nothing else.
+
+With VDDD off the ratings deck ramps VDDA from 0 V in 10 us and forces ATEST
+from 12 us. The level shifters come up with the dump closed, the path gate
+open and the trim code at 0, so VDDA draws 4.24 mA at tt and the pin only
+leakage. The shifters' latches hold either state without VDDD, and a DC
+operating point finds the other one (path closed, code 31, 0.125 mA into the
+pin at tt), so the defined state comes from the ramp and not from DC. A VDDD
+that drops while VDDA stays up in mode 01 has not been simulated.
+
+The register is not in these netlists (it runs as RTL), so its current is the
+OpenROAD power report of the routed register with its parasitics (``signoff
+sim signoff/ganmatch.toml flow``, on 6c2477c), with OpenSTA's default activity
+on the inputs. Once loaded the register sits with SCLK stopped and draws only
+its leakage.
 
 Power-up and serial load
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -712,7 +800,7 @@ is:
 
 1. VDDA and VDDD are brought up, in either order.
 2. The reference settles within 2 us after VDDA passes 1.71 V (1.13 us worst,
-   slow_hot with a 1 us ramp, ``startup`` row of the signoff run of b1f9c0f,
+   slow_hot with a 1 us ramp, ``startup`` row of the signoff run of 4ffcc8b,
    extracted core).
 3. RSTN is pulsed low once VDDD is up, which sets code 16 and mode 00.
 4. The word is shifted in and loaded as described under Register, with four
@@ -761,17 +849,18 @@ Reference mount
 ~~~~~~~~~~~~~~~
 
 The RF figures of the mount rows hold on this mount, which the ``mount`` and
-``mount_stability`` decks (``benches/mount.sp``, ``benches/mount_stability.sp``)
-build around the block:
+``mount_stability`` decks build around the block from one file,
+``benches/mount.inc``:
 
-- Every ground and supply pad reaches the board through its own bondwire of
-  0.25 to 0.75 nH (0.5 nH nominal) and 50 mohm, and neighbouring bonds couple
-  by k = 0.3. Every pad has 80 fF to the substrate.
+- Every pad, RFIN and RFOUT included, reaches the board through its own
+  bondwire of 0.25 to 0.75 nH (0.5 nH nominal) and 50 mohm, and neighbouring
+  bonds couple by k = 0.3. Every pad has 80 fF to the substrate.
 - The pads lie along one edge in this order: VSSRF, VSSRF, RFIN, VSSRF,
   VSSRF, VDDD, SCLK, SDI, LOAD, RSTN, SDO, ATEST, VDDA, VDDA, VSS, RFOUT,
-  VSS, VSS. The bonds of RFIN and RFOUT belong to the board's match, so the
-  bench puts its 50 ohm source and load at the RF pads, returning through the
-  board's ground, through ngspice port sources of 50 ohm.
+  VSS, VSS.
+- The board's 50 ohm lines meet the RF bonds with no match. The source and
+  load are ngspice port sources of 50 ohm at the bonds' board ends, returning
+  through the board's ground.
 - The board decouples VDDA and VDDD at their bonds.
 
 .. list-table::
@@ -784,12 +873,13 @@ build around the block:
      - Effective bond inductance
    * - VSSRF
      - 4
-     - Q1's emitter through Cbyp, the shunt coil, RFIN's diode to ground
+     - Q1's emitter current through Cbyp
      - 0.325 of one bond (two coupled pairs): 0.08 to 0.24 nH, counted in Ls
    * - VSS
      - 3
-     - substrate, Re's DC current, the bias, Q2's base bypass, the level
-       shifters, logic buffers and the damped decoupling
+     - substrate, Re's DC current, the bias, Q2's base bypass, the shunt coil
+       and RFIN's diode, the level shifters, logic buffers and the damped
+       decoupling
      - 0.39 of one bond (a pair and one)
    * - VDDA
      - 2
@@ -800,82 +890,216 @@ build around the block:
      - logic supply
      - one bond
 
-The output tank's RF current returns through the VDDA pads. The block's own
-decoupling is damped by 30 ohm for that reason, so that VSS, which holds Q2's
-base, carries no RF. The chip should not place undamped decoupling between
-VDDA and VSS beside the block. With it (the planted fault
-``decoupling_undamped``) ``mount_stability`` reads mu -0.93 to -0.98 at the
-five corners (faults of the signoff run of b1f9c0f).
-
-Each deck makes one code search as the tester does, then runs its cases in
-the same deck. The ``mount`` deck takes NF, S21 and S11 with every bond at
-0.25 and 0.75 nH from ngspice's sp analysis and the ``.noise`` estimate, and
-then three kicks of 50 fC into VSSRF at the nominal mount with the RF ports
-open, shorted and on 1 nH. For the kicks the port sources are cut off through
-their 1 mohm links, because a port source keeps its 50 ohm in a transient, and
-the deck prints each port's current to show it open (below 1e-12 A). A kick's
-figure is half the peak-to-peak swing from 6 to 8 ns after it over that in
-its first 2 ns, the larger of the tank voltage's and the base's. The
-``mount_stability`` deck takes mu over 0.1 to 20 GHz with every bond at 0 and
-at 1 nH, over the whole sweep and where abs(S21) exceeds 1.
-
-The ``mount`` deck of the signoff run of b1f9c0f (extracted core) reads, for
-each bond case:
+RFIN's bond couples to the VSSRF bonds beside it, which carry Q1's emitter
+current the other way. That mutual inductance M puts about -wT M in series
+with the input, which no board match absorbs, so Ls (0.38 nH) is centred on
+the input seen at the bond's board end, where the integrator's line meets it.
+The pad impedance below is what the die presents at the RFIN pad on this
+mount (every bond at 0.5 nH), for an integrator's own match.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 8 26 26 26
+   :widths: 16 28 28 28
+
+   * - Corner
+     - 2.40 GHz (ohm)
+     - 2.45 GHz (ohm)
+     - 2.50 GHz (ohm)
+   * - tt
+     - 54.4 - j14.5
+     - 52.8 - j11.5
+     - 51.6 - j8.5
+   * - slow_cold
+     - 48.0 - j3.2
+     - 47.1 - j0.4
+     - 46.4 + j2.5
+   * - slow_hot
+     - 46.2 + j0.3
+     - 45.5 + j3.1
+     - 44.9 + j5.9
+   * - fast_hot
+     - 62.8 - j28.0
+     - 60.6 - j25.1
+     - 58.6 - j22.1
+   * - fast_cold
+     - 63.7 - j30.3
+     - 61.4 - j27.3
+     - 59.3 - j24.3
+
+The Cbyp bank is not drawn, but its floorplan sets its inductance
+(``layout/bank.py``, ``doc/bank_floorplan.png``). Its 21 plates sit in three
+rows behind the pad row, in two halves beside RFIN's route, fed along their
+whole width by TopMetal1 from the core's edge and joined to the four VSSRF pads
+by Metal5 straps. The partial inductance of that path, computed filament by
+filament from Grover's formulas (Inductance Calculations: Working Formulas and
+Tables, the chapters on parallel straight filaments and on the geometric mean
+distance of a rectangle) by the partial inductance method (Ruehli, Inductance
+Calculations in a Complex Integrated Circuit Environment, section 2), is
+68 pH. It sits in ``circuits/ganmatch.sp`` as ``lbank``. The mount's cases run
+with it and with twice it. The estimate takes the current as uniform across
+each piece and leaves out the mutual inductance of RFIN's route, which runs
+against the emitter current and would lower it.
+
+.. figure:: bank_floorplan.png
+   :width: 70%
+
+   Floorplan of the Cbyp bank, its feed and its straps to the VSSRF pads
+   (``make doc/bank_floorplan.png``).
+
+The output tank's RF current returns through the VDDA pads. The block's own
+decoupling is damped by 30 ohm for that reason, so that VSS, which holds Q2's
+base, carries no RF. The chip should not place undamped decoupling between
+VDDA and VSS beside the block: with it (the planted fault
+``decoupling_undamped``) ``mount_stability`` reads mu -0.41 to -0.67 at the
+five corners (faults of the signoff run of 4ffcc8b).
+
+Each deck makes one code search as the tester does, then runs its cases in
+the same deck. The ``mount`` deck takes NF, S21 and S11 with every bond at
+0.25 and 0.75 nH, with the bank's path at its estimate and at twice it, from
+ngspice's sp analysis and the ``.noise`` estimate. It then prints the same on
+the mount short of pads (below), the pad impedance, and four kicks of 50 fC
+into VSSRF at the nominal mount with the RF bonds' board ends open, shorted
+and on 1 nH, the last of them with the bank's path at twice its estimate. For
+the kicks the port sources are cut off through their 1 mohm links, because a
+port source keeps its 50 ohm in a transient, and the deck prints each port's
+current to show it open (below 1e-12 A). A kick's figure is half the
+peak-to-peak swing from 6 to 8 ns after it over that in its first 2 ns, the
+larger of the tank voltage's and the base's. The ``mount_stability`` deck
+takes mu over 0.1 to 20 GHz with every bond at 0 and at 1 nH, over the whole
+sweep and where abs(S21) exceeds 1, and the same on the mount short of pads.
+
+Mount short of pads
+~~~~~~~~~~~~~~~~~~~
+
+An integrator short of pads may bond each ground and supply port with one
+wire: the VSSRF pad beside RFIN, VDDD, the VDDA pad beside VSS and the VSS pad
+beside RFOUT, each of 0.25 to 1 nH, and the RF bonds of the same length. The
+bonds left couple to their new neighbours by k = 0.3, and every pad keeps its
+80 fF. The block stays stable there at every corner (rows
+``mount_short_stability`` and ``mount_short_stability_gain_band``). Its gain
+and match are printed and gate nothing: with 0.75 nH bonds S21 falls to
+12.93 dB at slow_hot, below the 13 dB of the reference mount.
+
+The two grounds are what keep it stable. VSSRF must have a bond of its own:
+with the grounds joined on the die and the one ground port on one wire
+(schematic case ``grounds_joined``), the emitter current, the shunt coil and
+the decoupling share that wire, and mu falls to 0.49 (fast_cold) to 0.91
+(slow_hot) on the schematic with 1 nH bonds (``make case CASE=grounds_joined
+BENCH=mount_stability CORNER=...``).
+
+Mount figures
+~~~~~~~~~~~~~
+
+The ``mount`` and ``mount_stability`` decks of the signoff run of 4ffcc8b
+(extracted core) read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 6 17 17 17 17 14
 
    * - Corner
      - Code
-     - Bonds 0.25 nH: NF (dB) / S21 (dB) / S11 (dB)
-     - Bonds 0.75 nH: NF (dB) / S21 (dB) / S11 (dB)
-     - Kick, ports open / shorted / 1 nH
+     - 0.25 nH, bank 68 pH: NF / S21 / S11 (dB)
+     - 0.75 nH, bank 68 pH
+     - 0.25 nH, bank 136 pH
+     - 0.75 nH, bank 136 pH
+     - Kick, worst case
    * - tt
      - 16
-     - 1.39 / 17.26 / -18.21
-     - 1.42 / 16.48 / -15.35
-     - 0.0018 / 0.0084 / 0.0234
+     - 1.43 / 16.66 / -22.94
+     - 1.49 / 16.93 / -18.25
+     - 1.45 / 16.17 / -22.01
+     - 1.50 / 16.44 / -22.47
+     - 0.0126
    * - slow_cold
      - 25
-     - 1.24 / 15.97 / -15.12
-     - 1.27 / 15.16 / -21.72
-     - 0.0034 / 0.0129 / 0.0288
+     - 1.29 / 15.47 / -16.59
+     - 1.34 / 15.52 / -13.24
+     - 1.30 / 15.05 / -19.76
+     - 1.35 / 15.11 / -15.41
+     - 0.0172
    * - slow_hot
      - 25
-     - 1.97 / 15.56 / -13.73
-     - 2.01 / 14.81 / -22.05
-     - 0.0032 / 0.0137 / 0.0287
+     - 2.04 / 15.09 / -14.66
+     - 2.13 / 15.13 / -11.79
+     - 2.05 / 14.69 / -16.97
+     - 2.14 / 14.74 / -13.51
+     - 0.0174
    * - fast_hot
      - 8
-     - 1.47 / 17.03 / -14.06
-     - 1.51 / 16.65 / -10.62
-     - 0.0012 / 0.0060 / 0.0149
+     - 1.52 / 16.37 / -14.96
+     - 1.57 / 17.17 / -14.82
+     - 1.53 / 15.83 / -13.90
+     - 1.58 / 16.60 / -14.18
+     - 0.0087
    * - fast_cold
      - 8
-     - 0.98 / 17.09 / -13.06
-     - 1.00 / 16.72 / -10.02
-     - 0.0013 / 0.0058 / 0.0148
+     - 1.01 / 16.43 / -13.96
+     - 1.04 / 17.24 / -13.86
+     - 1.02 / 15.88 / -13.10
+     - 1.05 / 16.66 / -13.30
+     - 0.0080
 
-``mount_stability`` in the same run reads mu of at least 1.00006 over 0.1 to
-20 GHz at every corner with every bond at 0 and at 1 nH, its least value at
-0.1 GHz, where the output is a nearly lossless coil. Where abs(S21) exceeds 1,
-mu is 1.017 to 1.021 with the bonds at 0 nH and 1.0067 (fast_cold) to 1.0165
-(slow_hot) at 1 nH.
+Over 0.1 to 20 GHz mu is at least 1.00006 on both mounts at every corner, its
+least value at 0.1 GHz, where the output is a nearly lossless coil. Where
+abs(S21) exceeds 1 it reads, the worse of the bank at its estimate and twice
+it, with the short mount's gain and match beside it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 21 21
+
+   * - Corner
+     - mu, gain band, reference mount, bonds 0 / 1 nH
+     - mu, gain band, short of pads, bonds 0.25 / 0.5 / 1 nH
+     - Short of pads, 0.25 nH: NF / S21 / S11 (dB)
+     - Short of pads, 0.75 nH
+   * - tt
+     - 1.0219 / 1.0251
+     - 1.0190 / 1.0232 / 1.0261
+     - 1.46 / 16.06 / -21.45
+     - 1.58 / 14.52 / -25.68
+   * - slow_cold
+     - 1.0268 / 1.0299
+     - 1.0232 / 1.0283 / 1.0323
+     - 1.30 / 14.87 / -20.52
+     - 1.43 / 13.31 / -18.22
+   * - slow_hot
+     - 1.0268 / 1.0307
+     - 1.0233 / 1.0286 / 1.0328
+     - 2.06 / 14.52 / -17.47
+     - 2.26 / 12.93 / -15.32
+   * - fast_hot
+     - 1.0227 / 1.0208
+     - 1.0200 / 1.0186 / 1.0273
+     - 1.54 / 15.82 / -13.79
+     - 1.66 / 15.12 / -15.21
+   * - fast_cold
+     - 1.0227 / 1.0287
+     - 1.0199 / 1.0245 / 1.0273
+     - 1.02 / 15.87 / -13.01
+     - 1.10 / 15.22 / -14.12
 
 Known limits
 ------------
 
 - The locked stability row sits at 1.0001 at 0.1 GHz at every corner, where
-  the output is a nearly lossless coil. The mount's stability row, over 0.1 to
-  20 GHz with every bond at 0 and at 1 nH, reads the same, so its row over the
-  band where abs(S21) exceeds 1 (at least 1.0067) is the one that moves.
-- The stretch S11 row on the mount reads -10.02 dB at fast_cold with 0.75 nH
-  bonds, where Re(Zin) is highest, so the -10 dB stretch is met by 0.02 dB
-  there.
-- VSSRF strapped to VSS on the die (a planted fault) is not caught by any row,
-  because the damped decoupling keeps the tank's RF current off both grounds.
-  The strap is a listed miss in ``signoff/pending``.
+  the output is a nearly lossless coil. The mount's stability rows over 0.1 to
+  20 GHz read the same, so their rows over the band where abs(S21) exceeds 1
+  are the ones that move.
+- VSSRF strapped to VSS on the die (a planted fault) is not caught by any row.
+  The strapped part still has a bond on each ground on the mount short of
+  pads, and two 1 nH bonds in parallel keep mu above 1. The strap is a listed
+  miss in ``signoff/pending``.
+- On the mount short of pads S21 falls below 13 dB at the slow corners with
+  long bonds (12.93 dB at slow_hot with 0.75 nH). Only its stability is a
+  row.
+- The noise match is not reached: NF sits 0.18 to 0.34 dB above NFmin. A
+  larger Cex (16 by 16 um, with Lg and Ls retuned) brings abs(Gamma_opt) from
+  0.38 to 0.40 down to 0.30 to 0.32 and NF - NFmin down by 0.09 to 0.13 dB,
+  but costs 1.3 to 1.5 dB of S21 for at most 0.05 dB of NF from 50 ohm, so
+  the product keeps its 8 um Cex (schematic case ``noise_match_cex``, see the
+  design review).
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V (DC operating point at fast_hot and code
   8 on 6c2477c, reference as schematic, see Supply currents). A schematic
@@ -886,8 +1110,8 @@ Known limits
 - A reset closes the dump switch at once, without the dead time of a mode
   change.
 - The model's noise figure is 0.05 to 0.16 dB below the extracted
-  transistors', and its S21 0.16 to 0.33 dB above (model bench, signoff run of
-  b1f9c0f).
+  transistors', and its S21 0.14 to 0.30 dB above (model bench at the five
+  corners on 4c84d60).
 - The noise figure is a ``.noise`` estimate, and the extraction holds no wire
   resistance. The resistances that set the replica's and Qref's ratios are
   matched by construction and computed from the drawn widths.

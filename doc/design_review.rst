@@ -353,8 +353,8 @@ The mount was reviewed on the extracted core, and the plan for the decks was
 reviewed against ngspice's own sources for the sp analysis and the port
 source. The cases below are those that the move to plain decks answers. The
 others of that review, on the Cbyp bank's inductance, the grounds, the RF
-bonds, the ratings and large signal, are open and listed in
-``signoff/pending``. Figures are from the benches named in the last column,
+bonds, the ratings and large signal, are answered in the next section.
+Figures are from the benches named in the last column,
 on the extracted core, in the run that the README names.
 
 .. list-table::
@@ -396,8 +396,8 @@ on the extracted core, in the run that the README names.
        (abs(Gamma_opt) 0.34).
      - minor
      - lna_sp prints NFmin, Rn, Gamma_opt and NF - NFmin at 2.45 GHz, and the
-       datasheet tabulates them at the five corners. The attempt to move
-       Gamma_opt toward the centre is open (``signoff/pending``).
+       datasheet tabulates them at the five corners. One attempt to move
+       Gamma_opt is recorded in the next section.
      - Datasheet, Noise match at 2.45 GHz; ``tests/test_table.py``.
    * - P6
      - A port source is noiseless, so the old formula, which subtracts the
@@ -438,8 +438,117 @@ on the extracted core, in the run that the README names.
      - ``mount_stability`` holds the code search and mu over 0.1 to 20 GHz
        with every bond at 0 and 1 nH, and the mount faults aim at it. The long
        deck keeps NF, S21, S11 and the kicks.
-     - Faults ``decoupling_undamped`` (mu -0.93 to -0.98 at the five corners)
-       and ``vssrf_strap`` on ``mount_stability``; the times in the README.
+     - Faults ``decoupling_undamped`` on ``mount_stability`` (mu -0.41 to
+       -0.67 at the five corners in the signoff run of 4ffcc8b), and
+       ``vssrf_strap`` and ``shunt_coil_on_vssrf`` on the same deck's short
+       mount; the times in the README.
+
+The completed mount
+-------------------
+
+The mount's review asked for the bank's inductance, the RF bonds, a mount
+short of pads, the grounds decided by runs, an attempt at the noise match and
+the evidence behind the integration figures. Figures are from ``signoff sim``
+on the extracted core unless a line says schematic, with the circuit of this
+release (Ls 0.38 nH, the shunt coil on VSS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The 21 plates of the Cbyp bank and their return to the VSSRF pads were
+       modelled as 0.05 ohm and 10 fF. 0.2 nH more between ed and Rbyp gave
+       S11 -8.99 dB and S21 15.18 dB at fast_cold with 0.75 nH bonds.
+     - major
+     - The bank is floorplanned behind the pad row, fed along its width from
+       the core's edge, with Metal5 straps to the four VSSRF pads. Its path's
+       partial inductance, 68 pH by Grover's formulas summed over filaments,
+       is ``lbank`` in the netlist. Ls was re-centred on the complete mount
+       (0.38 nH, see H3).
+     - ``layout/bank.py`` and ``tests/test_bank.py`` (Grover's bar, series
+       and parallel pieces, the netlist's value); the mount rows with the
+       bank at 68 and 136 pH: at fast_cold with 0.75 nH bonds S11 -13.86 and
+       -13.30 dB, S21 17.24 and 16.66 dB.
+   * - H2
+     - The split ground carried nothing that a row showed, and strapping it
+       made the mount slightly better.
+     - major
+     - Decided by runs on the complete mount. With VSSRF strapped on the die
+       (the fault's runs in the signoff run of 4ffcc8b) mu over the gain band
+       reads 1.020 or more on the reference mount and 1.017 or more on the
+       mount short of pads, where the strapped part still has two ground
+       wires. A part with the grounds joined has one ground port, and so one
+       wire on the short mount, which the emitter current shares with the
+       shunt coil and the decoupling: mu falls to 0.49 (fast_cold) to 0.91
+       (slow_hot), schematic. With VSSRF on its own wire mu over the gain
+       band is 1.019 or more. VSSRF stays, and returns only the Cbyp bank.
+     - Rows ``mount_short_stability`` and
+       ``mount_short_stability_gain_band``; schematic case
+       ``grounds_joined``. The strap fault is not caught, because a strapped
+       part still has two ground wires; it is a listed miss in
+       ``signoff/pending``, and ``shunt_coil_on_vssrf`` is the slip that the
+       short mount's rows catch.
+   * - H3
+     - The mount left out the RF bonds and their coupling to the ground bonds
+       beside them.
+     - major
+     - Both RF bonds (0.25 to 0.75 nH with the others) and their couplings
+       are in ``benches/mount.inc``, and the ports sit at the bonds' board
+       ends. The coupling puts -wT M in series with the input (about 11 ohm
+       at 0.5 nH), so Ls rose to 0.38 nH, and the board needs no match. The
+       datasheet gives the pad impedance at 2.4, 2.45 and 2.5 GHz.
+     - The mount rows: S11 at most -11.79 dB (slow_hot, 0.75 nH), S21 at
+       least 14.69 dB (slow_hot, bank at twice its estimate); ``zpad_re`` and
+       ``zpad_im`` of the mount deck.
+   * - H3a
+     - Found with H3: on one 1 nH bond a port, mu -1.00 at 0.8 GHz, and 0.962
+       at 1.9 GHz on the reference mount at 1 nH with the RF bonds coupled.
+     - major
+     - The shunt coil returned on VSSRF and carried the emitter's ground
+       bounce to RFIN. It returns on VSS with RFIN's diode to ground.
+     - Fault ``shunt_coil_on_vssrf`` on ``mount_short_stability`` (mu -1.00
+       to 0.04 at the five corners in the signoff run of 4ffcc8b);
+       ``doc/failures.rst``.
+   * - H4
+     - The absolute maximum ratings, the diodes' conduction and the DC
+       operating points with test mode on and without VDDD came from runs
+       that no bench performs.
+     - minor
+     - ``benches/ratings.sp`` (``make ratings CORNER=...``) sweeps VDDA and
+       the tester's force on ATEST against BVCEO for every npn13G2, sweeps
+       the pad diodes, and prints the operating points in both modes and
+       with VDDD off, after a power-up ramp and at DC.
+     - ``tests/test_deck_ratings.py`` (its crossing, diode and current lines
+       on known circuits); the datasheet's ratings cite it.
+   * - H5
+     - IIP3 was known only at tt, with no compression point, and the input
+       rating rested on the ESD diode alone.
+     - minor
+     - ``benches/large_signal.sp`` (``make large_signal``, outside CI) runs
+       a power sweep and two tones on the reference mount at tt, slow_hot
+       and fast_cold, and prints the 1 dB compression point, IIP3, Q1's
+       base-emitter peaks and the pad's peak.
+     - ``tests/test_deck_large_signal.py``; the datasheet's large-signal
+       table and input power rating (tt and slow_hot; the fast_cold run had
+       not finished and is listed in ``signoff/pending``).
+   * - H8
+     - One attempt to move Gamma_opt toward the centre.
+     - minor
+     - Cex from 8 by 8 to 16 by 16 um with Lg 4.8 nH and Ls 0.42 nH (schematic
+       case ``noise_match_cex``). abs(Gamma_opt) went from 0.38 to 0.40 to
+       0.30 to 0.32, and NF - NFmin from 0.23 to 0.38 dB to 0.13 to 0.26 dB,
+       schematic, at the five corners. NF from 50 ohm fell by at most
+       0.05 dB and S21 by 1.3 to 1.5 dB (14.05 dB at slow_hot). Not adopted:
+       the gain is worth more than the noise match, and Rbyp's reactance,
+       which the base coil tunes out for Zin but not for Zopt, is its cause.
+     - ``make case CASE=noise_match_cex BENCH=lna_sp CORNER=...`` against
+       lna_sp with ``--schematic``.
 
 Register sequences found by the logic testbench
 -----------------------------------------------

@@ -304,3 +304,68 @@ Whole bench's gain read low with a breakpoint marker
   which damps the tank. A step cap over the whole 7.7 us run was far too slow.
   Fix: none needed for the row (13 dB). The deck keeps 10 ps, 0.035 dB low,
   and the old PWL tone read 0.053 dB low.
+
+RF bonds' coupling took S11 past the stretch at the board
+  Symptom: with RFIN's and RFOUT's bonds in the mount deck, each coupled to its
+  neighbours by k = 0.3, and Ls re-centred on the bank's 68 pH at 0.23 nH,
+  S11 at the board read -7.9 dB (fast_cold, every bond at 0.75 nH, 2.4 GHz).
+  Cause: Q1's emitter current flows out through
+  the VSSRF bonds on both sides of RFIN, against the input current, so their
+  mutual inductance M puts -wT M in series with the input. At 0.5 nH that is
+  about 11 ohm off Re(Zin): 44.4 - j29.8 ohm at the pad became 33.5 - j19.1
+  ohm at the bond's board end (fast_cold). The real part then falls as the
+  bonds grow, where the VSSRF bonds alone would raise it. Fix: Ls 0.38 nH.
+  A series board inductor (0.3 nH) and an L-section (1.5 nH, 0.6 pF) were
+  tried first; they centred fast_cold and slow_hot only at a cost of 0.1 to
+  0.2 dB of NF, and with the shunt coil on VSS (below) the board needs no
+  match at all.
+
+Shunt coil shared the emitter's ground bond
+  Symptom: on a mount short of pads (one bond a ground or supply port) at
+  1 nH, mu read -1.00 at 0.8 GHz at fast_cold with S11 above 0 dB, and on
+  the reference mount with 1 nH bonds and the RF bonds coupled, 0.962 at
+  1.9 GHz. Cause: the shunt coil returned on VSSRF. Q1's emitter current
+  raises VSSRF by jwL (1 + beta) i_b, about wT L i_b, in phase with the base
+  current, and the coil carries that voltage back to RFIN, which turns the
+  base's admittance into a negative conductance. Restoring VSSRF's four bonds
+  on the short mount left 0.60 at 1.9 GHz, and removing the RF bonds'
+  coupling cleared only the reference mount. Fix: the shunt coil and RFIN's
+  diode to ground return on VSS, which leaves VSSRF to the Cbyp bank alone.
+  Both mounts then hold mu over the gain band at 1.018 or more. The planted
+  fault ``shunt_coil_on_vssrf`` puts it back.
+
+Split ground with nothing to show for it
+  Symptom: strapping VSSRF to VSS left every mount row met and improved S11,
+  so the split ground had no row behind it. Cause: with the decoupling damped
+  and the shunt coil on VSS, no RF current of the output or the bias crosses
+  the strap, and on the reference mount the seven ground bonds in parallel
+  are small. Fix: the grounds were decided on the mount short of pads, where
+  a part with one ground port has one ground wire. Joined there (schematic
+  case ``grounds_joined``), mu fell to 0.49 to 0.91 at the five corners with
+  1 nH bonds, against 1.019 or more with VSSRF on its own wire, so VSSRF
+  stays. The planted strap still leaves the part two ground wires and is not
+  caught; it stays a listed miss.
+
+Noise match moved, gain lost
+  Symptom: NF sits 0.18 to 0.34 dB above NFmin, with abs(Gamma_opt) about
+  0.35. Cause: Rbyp, seen through Q1's current gain, puts a series
+  capacitance in Zin that Lg tunes out, but not in Zopt, which stays
+  capacitive and above 50 ohm. Attempt: Cex from 8 by 8 um to 16 by 16 um,
+  with Lg 4.8 nH and Ls 0.42 nH for Zin near 50 ohm (schematic case
+  ``noise_match_cex``). abs(Gamma_opt) fell from 0.38 to 0.40 to 0.30 to
+  0.32 and NF - NFmin from 0.23 to 0.38 dB to 0.13 to 0.26 dB (schematic),
+  NF from 50 ohm by at most 0.05 dB, and S21 by 1.3 to 1.5 dB, to 14.05 dB
+  at slow_hot. Not adopted: the gain margin on the mount is worth more than
+  the noise match.
+
+Model bench slowed by the bank's inductor
+  Symptom: with ``lbank`` added, the model bench took 205 s at tt against
+  33 s, all of it in the DC sweep of the code over 0 to 31 that fits the
+  DAC. Cause: not found. With the inductor's node on ed, where Re, Ls's loss
+  and the wire capacitance meet, the sweep converged slowly at every step;
+  the same inductor after rwed, or drawn as a coil instance, ran in 32 to
+  34 s. Fix: rwed comes first and lbank second between ed and Rbyp, which is
+  the same series path. The fast corners stay slow: the same sweep at
+  fast_hot took 86 s with Ls at 0.3 nH and over 200 s with Ls at 0.38 nH,
+  with nothing else changed, and the model bench now takes 210 to 230 s at
+  the fast corners. Its cause is not found either, and the CI time allows it.

@@ -16,7 +16,7 @@ transistor sends its current to the analog test pin.
    (ΔVBE/R, start-up)   ▲ t[4:0]          Qref, VB     │  Q1, 100 units, Cex
                         │                 │ Rfeed ─────┼──► base ◄── Lg ◄── Cin ◄─┬── RFIN
                         │                 │            │  emitter ─ Ls ─ Re, Rbyp·Cbyp │
- SCLK SDI LOAD RSTN ─► ctrl (VDDD) ─► buffers, level shifters                Lsh to VSSRF
+ SCLK SDI LOAD RSTN ─► ctrl (VDDD) ─► buffers, level shifters                  Lsh to VSS
                                           │       50·Rfeed ──► Q3 replica + Q4 cascode (Vcas_t)
                                           └──► test_mux: Q4 collector ─► ATEST, or ─► VDDA
 ```
@@ -32,7 +32,7 @@ The core (Q1 with the replica and Qref, Q2, Q4, the trim DAC and the bias mirror
 is drawn in Magic (`layout/core.tcl`, 306 by 218 um, `doc/core_layout.png`) and
 passes the kit's DRC and LVS (`signoff run signoff/core.toml`). The large MIMs
 (Cbyp, the decoupling) and the coils stay outside it. The extracted columns come
-from the signoff run of b1f9c0f (`signoff run signoff/ganmatch.toml` on this
+from the signoff run of 4ffcc8b (`signoff run signoff/ganmatch.toml` on this
 machine, as `.ci/run` runs it), in which every bench simulates the extracted
 core (capacitance only) with the other blocks as schematic. The schematic column
 comes from `make schematic_rf` (lna_sp with `--schematic` at each corner) on the
@@ -40,29 +40,33 @@ same commit, and the DC rows equal the extracted ones, because the extraction
 adds only capacitance. The locked RF rows are taken at the pads on an ideal
 ground, from ngspice's sp analysis between 50 ohm port sources. The mount
 columns come from the `mount` and `mount_stability` decks of the same run, on
-the reference mount of the datasheet (every ground and supply pad through its
-bond, 0.25 and 0.75 nH, k = 0.3 between neighbours). The noise figure is the
+the reference mount of the datasheet (every pad through its bond, 0.25 and
+0.75 nH, k = 0.3 between neighbours, the RF ports at the bonds' board ends, the
+Cbyp bank's path at its estimate and at twice it). The noise figure is the
 `.noise` estimate referred to 290 K, which the sp analysis's NF matches within
-0.0001 dB. The model, logic and flow rows come from the same run, and the bias
-loop from `signoff run signoff/core.toml` on the same commit.
+0.0002 dB. The logic and flow rows come from the same run, and the bias loop
+from `signoff run signoff/core.toml` on the same commit. The model row comes
+from the model bench at the five corners (`signoff sim`) on 4c84d60, after
+the bank's path was added to the model.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst corner | Mount, worst corner | Margin (worst of both) |
 |---|---|---|---|---|---|---|
-| Noise figure at 2.45 GHz | at most 3.3 dB | 1.94 dB (slow_hot) | 1.40 dB | 2.00 dB (slow_hot) | 2.01 dB (slow_hot, 0.75 nH) | 39% |
-| S21, 2.4 to 2.5 GHz | at least 13 dB | 16.69 dB (slow_hot) | 17.62 dB | 15.92 dB (slow_hot) | 14.81 dB (slow_hot, 0.75 nH) | 14% |
-| S11, 2.4 to 2.5 GHz | at most -8 dB (stretch -10 dB) | -10.64 dB (fast_cold) | -14.51 dB | -10.18 dB (slow_hot) | -10.02 dB (fast_cold, 0.75 nH) | 25% |
-| Stability mu, 0.1 to 10 GHz at the pads, 0.1 to 20 GHz on the mount with bonds at 0 and 1 nH | at least 1 | 1.0001 | 1.0001 | 1.0001 (every corner) | 1.00006 (fast corners) | none, see below |
-| mu on the mount where abs(S21) exceeds 1, bonds at 0 and 1 nH | at least 1 | | | | 1.0067 (fast_cold, 1 nH) | 0.7% |
-| Ringing after a kick into VSSRF, ports open, shorted and on 1 nH, last swing over first (mount) | at most 0.1 | | | | 0.029 (slow_cold, 1 nH ports) | 71% |
-| Collector current after trim | within 5% | | 0.13% | 1.50% (fast_cold) | | 70% |
-| The same with 20 mismatch samples at every corner | within 5% | | | 3.27% (fast_cold), sigma 0.51 to 0.86% | | 35% |
-| Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | | 0.28% | 0.41% (fast_cold) | | 86% |
-| The same, 20 mismatch samples at tt | within 3% | | | 1.05%, sigma 0.46% | | 65% |
+| Noise figure at 2.45 GHz | at most 3.3 dB | 1.97 dB (slow_hot) | 1.43 dB | 2.03 dB (slow_hot) | 2.14 dB (slow_hot, 0.75 nH, bank 136 pH) | 35% |
+| S21, 2.4 to 2.5 GHz | at least 13 dB | 15.52 dB (slow_hot) | 16.39 dB | 14.95 dB (slow_hot) | 14.69 dB (slow_hot, 0.25 nH, bank 136 pH) | 13% |
+| S11, 2.4 to 2.5 GHz | at most -8 dB (stretch -10 dB) | -9.85 dB (fast_cold) | -26.98 dB | -14.32 dB (slow_hot) | -11.79 dB (slow_hot, 0.75 nH) | 47% |
+| Stability mu, 0.1 to 10 GHz at the pads, 0.1 to 20 GHz on both mounts | at least 1 | 1.0001 | 1.0001 | 1.0001 (every corner) | 1.00006 (fast corners) | none, see below |
+| mu on the reference mount where abs(S21) exceeds 1, bonds at 0 and 1 nH | at least 1 | | | | 1.0208 (fast_hot, 1 nH) | 2.1% |
+| mu on the mount short of pads where abs(S21) exceeds 1, one bond of 0.25 to 1 nH a port | at least 1 | | | | 1.0186 (fast_hot, 0.5 nH) | 1.9% |
+| Ringing after a kick into VSSRF, ports open, shorted and on 1 nH, last swing over first (mount) | at most 0.1 | | | | 0.017 (slow_hot, 1 nH ports) | 83% |
+| Collector current after trim | within 5% | | 0.27% | 1.38% (fast_cold) | | 72% |
+| The same with 20 mismatch samples at every corner | within 5% | | | 3.79% (fast_cold), sigma 0.56 to 0.80% | | 24% |
+| Test pin times 50 against Q1, ATEST at 1.4 and 1.6 V | within 3% | | 0.39% | 0.54% (fast_cold) | | 82% |
+| The same, 20 mismatch samples at tt | within 3% | | | 1.14%, sigma 0.46% | | 62% |
 | Reference settled after VDDA passes 1.71 V, 1 us to 1 ms ramps | at most 2 us | | | 1.13 us (slow_hot, 1 us ramp) | | 44% |
 | Supply current, test mode off | at most 10 mA | | 5.53 mA | | | 45% |
-| Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | | 17.71 dB | 16.30 dB (slow_hot) | | 25% |
-| IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | | -10.93 dBm | | | 1.07 dB |
-| Verilog-A model against the extracted transistors, NF (model bench) | within 0.4 dB | | 0.09 dB | 0.16 dB (slow_hot) | | 61% |
+| Gain of a -40 dBm tone after power-up and serial load | at least 13 dB | | 16.50 dB | 15.31 dB (slow_hot) | | 18% |
+| IIP3, two tones at 2.44 and 2.45 GHz (stretch) | at least -12 dBm | | -9.30 dBm | | | 2.70 dB |
+| Verilog-A model against the extracted transistors, NF (model bench) | within 0.4 dB | | 0.09 dB | 0.16 dB (slow_hot) | | 60% |
 | Logic testbench, failed checks of 36021 (RTL, Icarus) | 0 | | 0 | | | |
 | Reset test, unknown outputs of 1984 checks (RTL, Icarus) | 0 | | 0 | | | |
 | Routed register, DRC violations (OpenROAD flow) | 0 | | 0 | | | |
@@ -70,14 +74,13 @@ loop from `signoff run signoff/core.toml` on the same commit.
 | Peaking of the bias loop (core alone, `signoff/core.toml`) | at most 3 dB | | 0 dB | 0 dB (slow_hot, fast_cold) | | |
 
 The trimmed codes are 16 at tt, 25 at the slow corners and 8 at the fast
-corners. At 2.45 GHz NF sits 0.17 to 0.33 dB above NFmin, with abs(Gamma_opt)
-0.34 to 0.36 (datasheet, Noise match at 2.45 GHz). With the shunt coil lossless, lna_sp's
-greatest input reflection (`gamma_in_max`) reads 0.9993 to 0.9997 over the five
-corners, below 1: Q1 shows no negative input resistance up to 10 GHz. Over the
-band where abs(S21) exceeds 1 (1.19 to 4.61 GHz) mu at the pads is at least
-1.016 (`mu_gain_band_min`). On the mount the 0.75 nH bonds set NF and S21 at
-every corner; S11 is worst at 0.75 nH at tt and the fast corners and at 0.25
-nH at the slow ones. The crossings of the specification's ranges are in
+corners. At 2.45 GHz NF sits 0.18 to 0.34 dB above NFmin, with abs(Gamma_opt)
+0.34 to 0.37 (datasheet, Noise match at 2.45 GHz); one attempt to move it, a
+larger Cex, is recorded in the design review and not adopted. On the mount the
+0.75 nH bonds set NF at every corner, and S11 is worst at 0.75 nH. A mount
+short of pads (one bond a ground or supply port) stays stable at every corner;
+its gain and match are printed and gate nothing (S21 12.93 dB at slow_hot with
+0.75 nH bonds). The crossings of the specification's ranges are in
 `doc/crossings.rst` (`make crossings`, outside CI, run before the benches
 became decks). `signoff/pending` lists the planted strap from VSSRF to VSS,
 which no row catches (see Known limits), and the parts not built yet. After
@@ -88,36 +91,36 @@ search is one file, `benches/search.inc` (datasheet, Benches). On the extracted
 core the decks reproduce the command benches of 90d60cd at every corner: the
 same codes, RF figures within 0.0005 dB and the trim rows to the last digit;
 the gain, IIP3 and test-pin figures that moved are explained in the datasheet.
-CPU seconds of the benches in the signoff run of b1f9c0f, from the times of
-their run folders: trim 1273 (105 runs), testmode 507 (25 runs; 28 to 36 s a run
-at the five corners with the 0.9 V and open-pin steps added after that run,
-`signoff sim`), mount 446, whole 405, model
-296, startup 258, mount_stability 114, lna_sp 95, iip3 86, flow 50. The
-longest run is the mount deck at slow_hot, 179 s. `signoff run
-signoff/ganmatch.toml` took 726 s on 8 cores (spec 538 s, faults 188 s) and
-`signoff run signoff/core.toml` 21 s; `.ci/run` prints each configuration's
-time.
+CPU seconds of the benches in the signoff run of 4ffcc8b, from the times of
+their run folders, with one large-signal run beside it on the same 8 cores:
+trim 1405 (105 runs), mount 865, model 743, testmode 592, whole 592,
+mount_stability 308, startup 269, lna_sp 109, iip3 97, flow 63, 5043 in all.
+The longest runs are the model bench at a fast corner (291 s there, 210 to
+230 s alone on the next commit, see Design failures) and the mount deck at
+slow_hot (221 s). That run took 1041 s (spec 692 s, faults 349 s).
+`.ci/run` prints each configuration's time.
 
 ## Known limits
 
-- The planted strap from VSSRF to VSS on the die (`vssrf_strap`) is not caught:
-  with the decoupling damped, the tank's RF current returns through the VDDA
-  pads and hardly crosses the strap, so both stability rows of
-  `mount_stability` stay met at every corner (the fault's run in the signoff
-  run of b1f9c0f: mu at least 1.00006, and mu over the gain band at least
-  1.0115, up from 1.0067 without the strap). It stays in the configuration and
-  in `signoff/pending`, so `signoff run signoff/ganmatch.toml` ends SIGNOFF
-  OPEN. The undamped decoupling, planted as `decoupling_undamped`, is caught at
-  every corner (mu -0.93 to -0.98 in the same run).
+- The planted strap from VSSRF to VSS on the die (`vssrf_strap`) is not caught.
+  A strapped part still has a bond on each ground on the mount short of pads,
+  and the two 1 nH bonds in parallel keep mu over the gain band at 1.017 or
+  more at every corner (the fault's run in the signoff run of 4ffcc8b). What
+  the split ground protects shows in the schematic case `grounds_joined`: with
+  the grounds joined and one ground bond, mu falls to 0.49 to 0.91. The strap
+  stays in the configuration and in `signoff/pending`, so `signoff run
+  signoff/ganmatch.toml` ends SIGNOFF OPEN. The shunt coil returned on VSSRF,
+  planted as `shunt_coil_on_vssrf`, and the undamped decoupling, planted as
+  `decoupling_undamped`, are caught at every corner.
 - The block's decoupling sits behind 30 ohm so that the output tank's RF
   current returns through the VDDA pads. Undamped decoupling between VDDA and
-  VSS beside the block would bring back the feedback that the fault above
+  VSS beside the block would bring back the feedback that `decoupling_undamped`
   shows.
 - The locked mu row sits at 1.0001 at 0.1 GHz at every corner, where the output
-  is a nearly lossless coil, and so does the mount's mu row over 0.1 to 20 GHz.
-  The mount's row over the gain band is the one that moves; it reads 1.0067 at
-  fast_cold with 1 nH bonds.
-- The mount's stretch S11 is met by 0.02 dB at fast_cold with 0.75 nH bonds.
+  is a nearly lossless coil, and so do the mounts' mu rows over 0.1 to 20 GHz.
+  Their rows over the gain band are the ones that move.
+- On the mount short of pads S21 falls below 13 dB at the slow corners with
+  long bonds (12.93 dB at slow_hot with 0.75 nH). Only its stability is a row.
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V (DC operating point of the whole circuit at
   fast_hot and code 8 on 6c2477c, reference as schematic; datasheet,
@@ -136,22 +139,20 @@ time.
 - A reset closes the dump switch at once, without the dead time of a mode
   change, so a tester resets only with the register in a dump mode.
 - The Verilog-A model reads the noise figure 0.05 to 0.16 dB below the
-  transistors and S21 0.16 to 0.33 dB above them (model bench, signoff run of
-  b1f9c0f).
-- The Cbyp bank's inductance, the RF bonds, a mount short of pads, the choice
-  of the grounds, a ratings bench and large signal at the corners are not built
-  yet, and neither are the second band and the drawn reference, cascode bias,
-  level shifters and test mux. Each is a row of `signoff/pending`.
+  transistors and S21 0.14 to 0.30 dB above them (model bench at the five
+  corners on 4c84d60).
+- The second band and the drawn reference, cascode bias, level shifters and
+  test mux are not built yet. Each is a row of `signoff/pending`.
 
 ## Ports
 
 | Port | Supply | Function |
 |---|---|---|
-| RFIN, RFOUT | | 50 ohm RF ports, AC coupled by MIM, each with the kit's ESD diode pair; RFIN has a DC path to VSSRF through the shunt coil |
+| RFIN, RFOUT | | 50 ohm RF ports, AC coupled by MIM, each with the kit's ESD diode pair; RFIN has a DC path to VSS through the shunt coil |
 | VDDA | 1.71 to 1.89 V | analog supply |
 | VDDD | 1.08 to 1.32 V | logic supply |
-| VSS | | substrate and every return but the input loop's (3 pads) |
-| VSSRF | | input loop's return: Cbyp, the shunt coil, RFIN's diode to ground (4 pads, joined to VSS by an anti-parallel diode pair) |
+| VSS | | substrate and every return but Q1's emitter current (3 pads) |
+| VSSRF | | return of Q1's emitter current through Cbyp (4 pads, joined to VSS by an anti-parallel diode pair) |
 | ATEST | VDDA | test pin, forced by the tester at 1.4 to 1.6 V, sinks Ic/50 in mode 01 |
 | SCLK, SDI, LOAD, RSTN | VDDD | serial load, asynchronous reset (low) |
 | SDO | VDDD | serial readback |
@@ -171,8 +172,8 @@ gives four more SCLK cycles after LOAD.
 The tester trims at 27 C and 1.80 V: in mode 01 with ATEST at 1.5 V it finds by
 successive approximation the highest code that keeps 50 times the pin current at
 or below the target, and keeps that code or the next, whichever is nearer.
-`make size BETA=100 RS=50 F=2.45e9` prints that target (5.04 mA with Ls of
-0.3 nH, 100 emitters, 2 replica units), and it scales with absolute temperature.
+`make size BETA=100 RS=50 F=2.45e9` prints that target (5.03 mA with Ls of
+0.38 nH, 100 emitters, 2 replica units), and it scales with absolute temperature.
 
 ## Set-up
 
