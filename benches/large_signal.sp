@@ -169,8 +169,8 @@ while $power le 6
   * depend on the tolerances. The default ones stopped slow_hot on a too-small
   * step at +4 dBm. At tt and +4 dBm they read the gain 0.45 dB above reltol 1e-4
   * (where gear agreed with trap) and Q1's reverse peak 4% below it, and reltol
-  * 1e-5 moved the two by another 0.4 dB and 3%. The tighter tolerances cost
-  * about three times the time, so they start at 0 dBm, below every corner's
+  * 1e-5 moved the two by another 0.4 dB and 3%. The tighter tolerances take two
+  * to three times as long, so they start at 0 dBm, below every corner's
   * rating. The options are set after each reset, because a reset may drop them.
   if $power ge 0
     option reltol=1e-4 itl4=100

@@ -643,10 +643,10 @@ was simulated at the five corners, the lowest is taken and rounded down.
    * - Input power at RFIN from 50 ohm
      -
      - +2 dBm
-     - Q1's reverse base-emitter peak reaches 1.0 V (BVEBO) at +2.05 dBm at
-       tt and +2.36 dBm at slow_hot on the reference mount, before RFIN's
-       diodes pass 1 uA peak (+4.9 dBm at slow_hot). From the large-signal
-       deck, see Large signal.
+     - Q1's reverse base-emitter peak reaches 1.0 V (BVEBO) at +2.02 dBm at
+       fast_cold (+2.05 at tt, +2.36 at slow_hot) on the reference mount,
+       before RFIN's diodes pass 1 uA peak (+4.9 dBm at slow_hot). From the
+       large-signal deck, see Large signal.
    * - VSSRF to VSS
      - -0.3 V
      - 0.3 V
@@ -687,40 +687,48 @@ the ``iip3`` bench. Figures from ``signoff sim`` on the extracted core, on
    * - Gain at -40 dBm
      - 16.94
      - 15.52
-     - not run
+     - 17.25
      - dB
    * - Input 1 dB compression point
      - -18.96
      - -16.78
-     - not run
+     - -21.78
      - dBm
    * - Output 1 dB compression point
      - -3.02
      - -2.26
-     - not run
+     - -5.53
      - dBm
    * - IIP3, two tones of -30 dBm
      - -9.85
      - -7.83
-     - not run
+     - -12.75
      - dBm
    * - Q1's reverse base-emitter peak at +4 dBm
      - 1.56
      - 1.46
-     - not run
+     - 1.57
      - V
    * - Input power where that peak reaches 1.0 V
      - +2.05
      - +2.36
-     - not run
+     - +2.02
+     - dBm
+   * - Input power where RFIN's diodes pass 1 uA peak
+     - above +6
+     - +4.93
+     - above +6
      - dBm
 
-The fast_cold run takes over 25 minutes of CPU and had not finished for this
-release, so that column is open (``signoff/pending``). The rating of +2 dBm is
-the lower of the two corners run, rounded down. At that power the
-pad's peak stays below 0.5 V, where RFIN's diodes pass under 1 uA even at
-85 C, so the diodes do not set it. IIP3 on the mount is 0.5 dB lower than at
-the pads on an ideal ground at tt (-9.30 dBm, the ``iip3`` row).
+The rating of +2 dBm is the lowest of these, rounded down. Q1's base
+rectifies the drive and charges Cin, which pulls the mean base-emitter voltage
+toward 0 V, so the reverse peak grows faster than the swing. BVEBO is 1.0 V
+minimum at 1 uA (SG13G2 Process Specification, section 3.1). Above about
+-4 dBm, where Q1 is cut off for part of each cycle, the figures depend on the
+solver's tolerances, and the deck runs those steps at reltol 1e-4; the rating
+is good to about 0.3 dB. IIP3 on the mount at fast_cold (-12.75 dBm) is below
+the -12 dBm of the stretch row, which is taken at the pads on an ideal ground
+at tt only (-9.30 dBm).
 
 Supply currents
 ~~~~~~~~~~~~~~~

@@ -535,8 +535,10 @@ release (Ls 0.38 nH, the shunt coil on VSS).
        and fast_cold, and prints the 1 dB compression point, IIP3, Q1's
        base-emitter peaks and the pad's peak.
      - ``tests/test_deck_large_signal.py``; the datasheet's large-signal
-       table and input power rating (tt and slow_hot; the fast_cold run had
-       not finished and is listed in ``signoff/pending``).
+       table. Q1's reverse base-emitter peak, not the diodes, sets the input
+       rating: +2.02 dBm at fast_cold, so the rating fell from +4 to +2 dBm.
+       IIP3 on the mount is -9.85 (tt), -7.83 (slow_hot) and -12.75 dBm
+       (fast_cold).
    * - H8
      - One attempt to move Gamma_opt toward the centre.
      - minor

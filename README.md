@@ -91,14 +91,15 @@ search is one file, `benches/search.inc` (datasheet, Benches). On the extracted
 core the decks reproduce the command benches of 90d60cd at every corner: the
 same codes, RF figures within 0.0005 dB and the trim rows to the last digit;
 the gain, IIP3 and test-pin figures that moved are explained in the datasheet.
-CPU seconds of the benches in the signoff run of 4ffcc8b, from the times of
-their run folders, with one large-signal run beside it on the same 8 cores:
-trim 1405 (105 runs), mount 865, model 743, testmode 592, whole 592,
-mount_stability 308, startup 269, lna_sp 109, iip3 97, flow 63, 5043 in all.
-The longest runs are the model bench at a fast corner (291 s there, 210 to
-230 s alone on the next commit, see Design failures) and the mount deck at
-slow_hot (221 s). That run took 1041 s (spec 692 s, faults 349 s).
-`.ci/run` prints each configuration's time.
+CPU seconds of the benches in the clean-clone CI run of 2cb109a (8 cores,
+nothing else running), from the times of their run folders: trim 1546 (105
+runs), mount 837, model 754, testmode 659, whole 571, startup 345,
+mount_stability 288, lna_sp 162, iip3 116, flow 61, 5338 in all. The longest
+runs are the model bench at a fast corner (275 s, its DC sweep of the code,
+see Design failures) and the mount deck at slow_hot (220 s). `make test` took
+1008 s: `signoff run signoff/core.toml` 27 s, and `signoff run
+signoff/ganmatch.toml` 967 s (spec 701 s, faults 265 s). `.ci/run` prints each
+configuration's time.
 
 ## Known limits
 
@@ -121,6 +122,11 @@ slow_hot (221 s). That run took 1041 s (spec 692 s, faults 349 s).
   Their rows over the gain band are the ones that move.
 - On the mount short of pads S21 falls below 13 dB at the slow corners with
   long bonds (12.93 dB at slow_hot with 0.75 nH). Only its stability is a row.
+- The input power rating is +2 dBm, set by Q1's reverse base-emitter peak
+  reaching BVEBO (1.0 V) at +2.02 dBm at fast_cold on the reference mount.
+  IIP3 on the mount at fast_cold is -12.75 dBm, below the -12 dBm of the
+  stretch row, which is taken at tt at the pads (`make large_signal`, outside
+  CI, on 71ed4c4).
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V (DC operating point of the whole circuit at
   fast_hot and code 8 on 6c2477c, reference as schematic; datasheet,
