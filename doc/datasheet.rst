@@ -903,7 +903,8 @@ current the other way. That mutual inductance M puts about -wT M in series
 with the input, which no board match absorbs, so Ls (0.38 nH) is centred on
 the input seen at the bond's board end, where the integrator's line meets it.
 The pad impedance below is what the die presents at the RFIN pad on this
-mount (every bond at 0.5 nH), for an integrator's own match.
+mount (every bond at 0.5 nH), for an integrator's own match (``zpad_re`` and
+``zpad_im`` of the mount deck, signoff run of 4ffcc8b, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -986,14 +987,15 @@ bonds left couple to their new neighbours by k = 0.3, and every pad keeps its
 80 fF. The block stays stable there at every corner (rows
 ``mount_short_stability`` and ``mount_short_stability_gain_band``). Its gain
 and match are printed and gate nothing: with 0.75 nH bonds S21 falls to
-12.93 dB at slow_hot, below the 13 dB of the reference mount.
+12.93 dB at slow_hot, below the 13 dB of the reference mount (signoff run of
+4ffcc8b, extracted core).
 
 The two grounds are what keep it stable. VSSRF must have a bond of its own:
 with the grounds joined on the die and the one ground port on one wire
 (schematic case ``grounds_joined``), the emitter current, the shunt coil and
 the decoupling share that wire, and mu falls to 0.49 (fast_cold) to 0.91
 (slow_hot) on the schematic with 1 nH bonds (``make case CASE=grounds_joined
-BENCH=mount_stability CORNER=...``).
+BENCH=mount_stability CORNER=...`` at the five corners on 4ffcc8b).
 
 Mount figures
 ~~~~~~~~~~~~~

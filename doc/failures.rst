@@ -314,7 +314,11 @@ RF bonds' coupling took S11 past the stretch at the board
   mutual inductance M puts -wT M in series with the input. At 0.5 nH that is
   about 11 ohm off Re(Zin): 44.4 - j29.8 ohm at the pad became 33.5 - j19.1
   ohm at the bond's board end (fast_cold). The real part then falls as the
-  bonds grow, where the VSSRF bonds alone would raise it. Fix: Ls 0.38 nH.
+  bonds grow, where the VSSRF bonds alone would raise it. These figures come
+  from a trial copy of the mount deck with Ls stepped and the ports at the
+  bonds' board ends (``signoff sim`` at the five corners, extracted core, on
+  the tree between 33f85a1 and 4ffcc8b; the trial deck was not kept).
+  Fix: Ls 0.38 nH.
   A series board inductor (0.3 nH) and an L-section (1.5 nH, 0.6 pF) were
   tried first; they centred fast_cold and slow_hot only at a cost of 0.1 to
   0.2 dB of NF, and with the shunt coil on VSS (below) the board needs no
@@ -324,14 +328,18 @@ Shunt coil shared the emitter's ground bond
   Symptom: on a mount short of pads (one bond a ground or supply port) at
   1 nH, mu read -1.00 at 0.8 GHz at fast_cold with S11 above 0 dB, and on
   the reference mount with 1 nH bonds and the RF bonds coupled, 0.962 at
-  1.9 GHz. Cause: the shunt coil returned on VSSRF. Q1's emitter current
+  1.9 GHz (``mount_stability`` and a trial copy of it, ``signoff sim`` at
+  fast_cold, extracted core, Ls 0.33 nH; the fault ``shunt_coil_on_vssrf``
+  reads -1.00 to 0.04 at the five corners in the signoff run of 4ffcc8b).
+  Cause: the shunt coil returned on VSSRF. Q1's emitter current
   raises VSSRF by jwL (1 + beta) i_b, about wT L i_b, in phase with the base
   current, and the coil carries that voltage back to RFIN, which turns the
   base's admittance into a negative conductance. Restoring VSSRF's four bonds
   on the short mount left 0.60 at 1.9 GHz, and removing the RF bonds'
   coupling cleared only the reference mount. Fix: the shunt coil and RFIN's
   diode to ground return on VSS, which leaves VSSRF to the Cbyp bank alone.
-  Both mounts then hold mu over the gain band at 1.018 or more. The planted
+  Both mounts then hold mu over the gain band at 1.018 or more (signoff run
+  of 4ffcc8b, extracted core). The planted
   fault ``shunt_coil_on_vssrf`` puts it back.
 
 Split ground with nothing to show for it
@@ -355,13 +363,15 @@ Noise match moved, gain lost
   ``noise_match_cex``). abs(Gamma_opt) fell from 0.38 to 0.40 to 0.30 to
   0.32 and NF - NFmin from 0.23 to 0.38 dB to 0.13 to 0.26 dB (schematic),
   NF from 50 ohm by at most 0.05 dB, and S21 by 1.3 to 1.5 dB, to 14.05 dB
-  at slow_hot. Not adopted: the gain margin on the mount is worth more than
-  the noise match.
+  at slow_hot (lna_sp with ``--schematic`` at the five corners on 4ffcc8b,
+  with and without the case). Not adopted: the gain margin on the mount is
+  worth more than the noise match.
 
 Model bench slowed by the bank's inductor
   Symptom: with ``lbank`` added, the model bench took 205 s at tt against
   33 s, all of it in the DC sweep of the code over 0 to 31 that fits the
-  DAC. Cause: not found. With the inductor's node on ed, where Re, Ls's loss
+  DAC (``signoff sim`` of the model bench alone, on 4ffcc8b, on 33f85a1 and
+  on copies of 33f85a1 with one change each). Cause: not found. With the inductor's node on ed, where Re, Ls's loss
   and the wire capacitance meet, the sweep converged slowly at every step;
   the same inductor after rwed, or drawn as a coil instance, ran in 32 to
   34 s. Fix: rwed comes first and lbank second between ed and Rbyp, which is
@@ -369,3 +379,29 @@ Model bench slowed by the bank's inductor
   fast_hot took 86 s with Ls at 0.3 nH and over 200 s with Ls at 0.38 nH,
   with nothing else changed, and the model bench now takes 210 to 230 s at
   the fast corners. Its cause is not found either, and the CI time allows it.
+
+Large-signal steps stopped at slow_hot
+  Symptom: the large-signal deck stopped at slow_hot at +4 dBm with
+  "timestep too small" in a Q1 unit and in the reference's pair. Cause: at
+  high drive Q1 is cut off for part of each cycle, and the default
+  tolerances also read the gain at tt 0.45 dB higher and Q1's reverse peak 4%
+  lower than reltol 1e-4. Fix: the steps from 0 dBm up run at reltol 1e-4
+  and itl4 100, set again after each reset. Each corner then takes 20 to 27
+  minutes of CPU (``signoff sim`` on 71ed4c4), far over the 250 s that a run
+  should take, which is not mended.
+
+Power-up state with VDDD off found only by a ramp
+  Symptom: the ratings deck's DC operating point with VDDD at 0 V read the
+  path gate closed, code 31 and 0.125 mA into ATEST at tt, against the
+  datasheet's power-up state. Cause: without VDDD the shifters' latches hold
+  either state, and a DC solution picks one. Fix: the deck ramps VDDA from
+  0 V with VDDD off, which comes up with the dump closed and code 0 at every
+  corner (``signoff sim`` of the ratings deck at the five corners on
+  4ffcc8b). Its power-up transient stopped at slow_hot on a too-small step
+  until it ran at reltol 1e-4.
+
+String comparison in the control language
+  Symptom: a trial of the short-of-pads loop never took its short branch.
+  Cause: ``if $mount eq short`` is false for every value, with no error,
+  because ngspice compares vectors there, not strings. Fix: the mounts are
+  numbered and compared with =.

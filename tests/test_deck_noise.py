@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from ganmatch import spice
+from mount_stand_ins import COUPLINGS_AND_BANK, WIRES
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,20 +23,8 @@ def noise_lines(deck, first=r"^noise v\(rfout\) vp1 .*$", last=r"^\* STABILITY")
     return text[start.start():stop.start()]
 
 
-# the mount's bonds, links and couplings, which its band cases alter, stand here on
-# their own loops, and the bank's path in a subcircuit of its own
-WIRES = ("rf1", "rf2", "in", "rf3", "rf4", "dd", "da1", "da2", "ss1", "out", "ss2", "ss3")
-BONDS = [f"lb_{name} bond_{name} link_{name} 0.5n\nrb_{name} link_{name} 0 1" for name in WIRES] + [
-    "k_in_dd lb_in lb_dd 0",
-    "k_dd_da2 lb_dd lb_da2 0",
-    ".param kbond = 0.3",
-    ".csparam kbond = {kbond}",
-    ".subckt bank a",
-    "lbank a b 68p",
-    "rbank b 0 1",
-    ".ends bank",
-    "xdut bank_top bank",
-]
+# the mount's bonds, which its band cases alter, stand here on their own loops
+BONDS = [f"lb_{name} bond_{name} link_{name} 0.5n\nrb_{name} link_{name} 0 1" for name in WIRES] + COUPLINGS_AND_BANK
 
 
 def mount_lines():

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from ganmatch import rf, spice
+from mount_stand_ins import COUPLINGS_AND_BANK, WIRES
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "benches/mount_stability.sp"
@@ -35,16 +36,8 @@ STAND_INS = [
     "lb_out rfout board_out 0.5n",
     "vp2 board_out 0 dc 0 ac 0 portnum 2 z0 50",
     *[f"lb_{name} bond_{name} link_{name} 0.5n\nrb_{name} link_{name} 0 1e9\nrg_{name} bond_{name} 0 1"
-      for name in ("rf1", "rf2", "rf3", "rf4", "dd", "da1", "da2", "ss1", "ss2", "ss3")],
-    "k_in_dd lb_in lb_dd 0",
-    "k_dd_da2 lb_dd lb_da2 0",
-    ".param kbond = 0.3",
-    ".csparam kbond = {kbond}",
-    ".subckt bank a",
-    "lbank a b 68p",
-    "rbank b 0 1",
-    ".ends bank",
-    "xdut bank_top bank",
+      for name in WIRES if name not in ("in", "out")],
+    *COUPLINGS_AND_BANK,
 ]
 
 

@@ -108,7 +108,8 @@ configuration's time.
   and the two 1 nH bonds in parallel keep mu over the gain band at 1.017 or
   more at every corner (the fault's run in the signoff run of 4ffcc8b). What
   the split ground protects shows in the schematic case `grounds_joined`: with
-  the grounds joined and one ground bond, mu falls to 0.49 to 0.91. The strap
+  the grounds joined and one ground bond, mu falls to 0.49 to 0.91 (`make
+  case` at the five corners on 4ffcc8b, schematic). The strap
   stays in the configuration and in `signoff/pending`, so `signoff run
   signoff/ganmatch.toml` ends SIGNOFF OPEN. The shunt coil returned on VSSRF,
   planted as `shunt_coil_on_vssrf`, and the undamped decoupling, planted as
