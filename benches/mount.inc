@@ -64,3 +64,11 @@ cpad_da1 dvdda dvss 80f
 cpad_da2 dvdda dvss 80f
 cpad_in rfin dvss 80f
 cpad_out rfout dvss 80f
+
+* WIRE LISTS FOR THE DECKS' CASES
+* Every bond, and the links that a mount short of pads opens: it keeps the VSSRF
+* bond beside RFIN, VDDD, the VDDA bond beside VSS and the VSS bond beside RFOUT.
+.control
+set bond_wires = ( lb_rf1 lb_rf2 lb_in lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_out lb_ss2 lb_ss3 )
+set short_open = ( rb_rf1 rb_rf3 rb_rf4 rb_da1 rb_ss2 rb_ss3 )
+.endc

@@ -74,7 +74,7 @@ set short_s11_worst = -1e9
 foreach mount 1 2
   if $mount = 2
     set mount_name = short
-    foreach wire rb_rf1 rb_rf3 rb_rf4 rb_da1 rb_ss2 rb_ss3
+    foreach wire $short_open
       alter $wire = 1e9
     end
     let coupling = kbond
@@ -92,7 +92,7 @@ foreach mount 1 2
     foreach case 25 75
       let bond = $case * 1e-11
       set bond = $&bond
-      foreach wire lb_rf1 lb_rf2 lb_in lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_out lb_ss2 lb_ss3
+      foreach wire $bond_wires
         alter $wire = $bond
       end
       set tag = {$mount_name}_{$case}_bank{$scale}

@@ -52,7 +52,7 @@ set mu_short_gain_worst = 1e9
 foreach mount 1 2
   if $mount = 2
     set mount_name = short
-    foreach wire rb_rf1 rb_rf3 rb_rf4 rb_da1 rb_ss2 rb_ss3
+    foreach wire $short_open
       alter $wire = 1e9
     end
     let coupling = kbond
@@ -72,7 +72,7 @@ foreach mount 1 2
         let bond = 1e-15
       end
       set bond = $&bond
-      foreach wire lb_rf1 lb_rf2 lb_in lb_rf3 lb_rf4 lb_dd lb_da1 lb_da2 lb_ss1 lb_out lb_ss2 lb_ss3
+      foreach wire $bond_wires
         alter $wire = $bond
       end
       sp lin 200 0.1e9 20e9

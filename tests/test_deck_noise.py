@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from ganmatch import spice
-from mount_stand_ins import COUPLINGS_AND_BANK, WIRES
+from mount_stand_ins import COUPLINGS_AND_BANK, WIRES, wire_lists
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,7 +28,7 @@ BONDS = [f"lb_{name} bond_{name} link_{name} 0.5n\nrb_{name} link_{name} 0 1" fo
 
 
 def mount_lines():
-    return noise_lines("benches/mount.sp", r"^\* BAND CASES", r"^\* PAD IMPEDANCE")
+    return wire_lists() + noise_lines("benches/mount.sp", r"^\* BAND CASES", r"^\* PAD IMPEDANCE")
 
 
 def pad(tmp_path, temp_c, lines, extra=()):

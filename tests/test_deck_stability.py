@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from ganmatch import rf, spice
-from mount_stand_ins import COUPLINGS_AND_BANK, WIRES
+from mount_stand_ins import COUPLINGS_AND_BANK, WIRES, wire_lists
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "benches/mount_stability.sp"
@@ -21,7 +21,7 @@ def bond_lines(deck=DECK):
     stop = re.search(r"^\.endc", text, re.MULTILINE)
     if not start or not stop or not re.search(r"^\s*sp lin 200 0\.1e9 20e9\s*$", text, re.MULTILINE):
         raise AssertionError(f"{deck} has no stability sweep from 0.1 to 20 GHz")
-    return text[start.start():stop.start()]
+    return wire_lists() + text[start.start():stop.start()]
 
 
 # A feedback amplifier between the RF bonds, and the mount's other bonds, links,
