@@ -101,8 +101,17 @@ stability: build
 ratings: build
 	$(call each_corner,ratings,$(CORNERS))
 
+# One run of the single-tone deck a power, side by side on seven cores, and the
+# two tones beside them on the eighth, so that no run takes more than about four
+# minutes; then the compression point, IIP3 and the rating from the runs.
 large_signal: build
-	$(call each_corner,large_signal,tt slow_hot fast_cold)
+	@set -e; rm -rf build/large_signal; powers=$$($(PYTHON) -m ganmatch.large_signal powers); \
+	  for corner in $$($(PYTHON) -m ganmatch.large_signal corners); do \
+	  echo "== corner $$corner at $$(date +%H:%M:%S): large_signal at $$powers dBm, and large_signal_tones"; \
+	  signoff sim $(CONFIG) large_signal_tones --corner $$corner --samples 0 -j 1 --out build/large_signal/$$corner/tones & tones=$$!; \
+	  signoff sim $(CONFIG) large_signal --corner $$corner --samples 0 -j 7 --at power=$$powers --out build/large_signal/$$corner/steps; \
+	  wait $$tones; done
+	$(PYTHON) -m ganmatch.large_signal build/large_signal
 
 # One bench at every corner, five at a time, each in its own folder with its log.
 # A failed corner is said and the others go on, so their records are kept.
