@@ -139,13 +139,16 @@ def q2_device(netlist):
 
 def transistor_control(corner):
     """After the shared search: Q1's current at every code in test mode, then the
-    figures of the transistors at the corner with the code found."""
+    figures of the transistors at the corner with the code found. Each code's
+    operating point starts from the last one, as in the search; a DC sweep of
+    the code took three times as long at the fast corners (doc/failures.rst)."""
     netlist = corner["netlist"]
     q1 = testbench.q1_devices(netlist)
-    sum_lines = ["let ic_code = 0"] + [f"let ic_code = ic_code + @{device}[ic]" for device in q1]
     lines = ["save all " + " ".join(f"@{device}[ic]" for device in q1)]
-    lines += trim.test_mode_lines(corner["vddd"]) + [f"dc vcode 0 {CODES - 1} 1"]
-    lines += sum_lines + ["wrdata ic_reference.txt ic_code"]
+    lines += trim.test_mode_lines(corner["vddd"])
+    lines += [f"foreach code {' '.join(str(step) for step in range(CODES))}", "  alter @vcode[dc] = $code", "  op",
+              "  let ic_code = 0"] + [f"  let ic_code = ic_code + @{device}[ic]" for device in q1]
+    lines += ['  echo "ic_reference_$code = $&ic_code"', "end"]
     lines += trim.corner_lines("$best_code", corner)
     lines += ["op"] + testbench.q1_current_lines(netlist)
     lines += unit_lines(q1[0], "q1") + unit_lines(q2_device(netlist), "q2")
@@ -327,12 +330,9 @@ def model_deck(corner, values, code):
     return testbench.bare_deck(corner, "ganmatch model", body, control)
 
 
-def code_table(path):
-    rows = spice.table(path, 1)
-    codes = [row[0] for row in rows]
-    if codes != [float(step) for step in range(CODES)]:
-        raise ModelError(f"{path} does not hold codes 0 to {CODES - 1}")
-    return [row[1] for row in rows]
+def reference_currents(text):
+    """Q1's current at every code in test mode, as the transistors' run echoes it."""
+    return [spice.value(text, f"ic_reference_{step}") for step in range(CODES)]
 
 
 def main():
@@ -349,7 +349,7 @@ def main():
                                 folder / "transistors", "transistors")
     values = spice.values(transistor_text)
     code = int(spice.value(transistor_text, "code"))
-    slope, fixed = fit_code(list(range(CODES)), code_table(folder / "transistors" / "ic_reference.txt"))
+    slope, fixed = fit_code(list(range(CODES)), reference_currents(transistor_text))
     card_values = card(transistor_text)
     model_values = parameters(values, card_values, passives, plain, wires, corner["temp"], corner["vdd"], slope, fixed)
 

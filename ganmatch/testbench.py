@@ -137,7 +137,7 @@ vvdda vdda 0 dc {{vdd}}
 vvddd vddd 0 dc {vddd:g}
 
 * REGISTER OUTPUTS, HELD STATIC
-* The code is a voltage so a dc sweep can step it, each point starting from the last.
+* The code is a voltage, so alter steps it, each operating point starting from the last.
 vcode code 0 dc {design.CODE_RESET}
 rcode code 0 1k
 {trims}

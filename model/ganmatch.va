@@ -50,7 +50,7 @@ module ganmatch_lna(rfin, rfout, gnd);
   parameter real lsh = 15e-9 from (0:inf);
   parameter real lg = 5.4e-9 from (0:inf);
   parameter real cex = 0.6e-12 from [0:inf);
-  parameter real ls = 0.3e-9 from (0:inf);
+  parameter real ls = 0.38e-9 from (0:inf);
   parameter real cbyp = 176e-12 from (0:inf);
   parameter real rbyp = 3 from (0:inf);
   parameter real lbank = 68e-12 from [0:inf);

@@ -259,3 +259,16 @@ def test_unit_counts_follow_the_circuit():
     assert len(re.findall(r"^xq2_\d+\s", lna, re.MULTILINE)) == model.Q2_UNITS
     assert design.Q1_UNITS / len(re.findall(r"^xqref\d+\s", mirror, re.MULTILINE | re.IGNORECASE)) == model.MIRROR_RATIO
     assert len(re.findall(r"^xcbyp_\d+\s", top, re.MULTILINE)) == model.CAPACITORS["cbyp"][1]
+
+
+def test_reference_currents_are_read_by_code():
+    text = "\n".join(f"ic_reference_{code} = {1e-3 * (code + 1)}" for code in reversed(range(model.CODES)))
+    currents = model.reference_currents(text)
+    assert currents[0] == 1e-3 and currents[31] == pytest.approx(32e-3)
+
+
+def test_a_missing_reference_current_is_refused():
+    text = "\n".join(f"ic_reference_{code} = 1e-3" for code in range(model.CODES) if code != 17)
+    with pytest.raises(spice.SpiceError, match="ic_reference_17"):
+        model.reference_currents(text)
+
