@@ -211,10 +211,17 @@ code includes it, and so do the trim and model commands.
        points in both modes and with VDDD off (no row, so not run in CI)
      - ``vdda_at_bvceo_mode00``, ``atest_at_bvceo``, ``dio_*``, currents
    * - ``large_signal``
+     - deck, one run a power
+     - on the reference mount: one 2.45 GHz tone at the run's power, given by
+       ``--at power=...`` (no row, so not run in CI); ``make large_signal``
+       runs it at 25 powers from -40 to +6 dBm and finds the compression point
+       and the rating from the runs (``ganmatch/large_signal.py``)
+     - ``gain_db``, peaks at Q1, the pad and RFIN's diodes
+   * - ``large_signal_tones``
      - deck
-     - on the reference mount: a power sweep at 2.45 GHz and two tones (no
-       row, so not run in CI)
-     - ``ip1db_dbm``, ``iip3_dbm``, peaks at Q1 and the pad
+     - on the reference mount: two tones at 2.44 and 2.45 GHz (no row, so not
+       run in CI)
+     - ``iip3_dbm``, ``im3_dbc``
    * - ``line``
      - deck
      - .op at VDDA of 1.71 and 1.89 V (no row, so not run in CI)
@@ -666,14 +673,18 @@ from ``signoff sim`` at the five corners on 4ffcc8b, extracted core.
 Large signal
 ~~~~~~~~~~~~
 
-The large-signal deck (``benches/large_signal.sp``, ``make large_signal``,
-outside CI) drives the part on the reference mount from a 50 ohm source at
-the RF bond's board end, with every bond at 0.5 nH, and steps a 2.45 GHz tone
-from -40 to +6 dBm of available power. Each step reads the gain from an fft of
-the output and the peaks of Q1's base-emitter voltage, of the RFIN pad and of
-the current in RFIN's diodes. Two tones at 2.44 and 2.45 GHz give IIP3 as in
-the ``iip3`` bench. Figures from ``signoff sim`` on the extracted core, on
-71ed4c4:
+The large-signal deck (``benches/large_signal.sp``) drives the part on the
+reference mount from a 50 ohm source at the RF bond's board end, with every
+bond at 0.5 nH, with one 2.45 GHz tone a run. ``make large_signal`` (outside
+CI) runs it at 25 available powers from -40 to +6 dBm side by side, 1 dB apart
+from -24 to -14 dBm and 2 dB apart elsewhere. Each run reads the gain from an
+fft of the output and the peaks of Q1's base-emitter voltage, of the RFIN pad
+and of the junction voltage of RFIN's diodes, with each diode's junction
+voltage at every decade of current from a copy of it off the part. Two tones
+at 2.44 and 2.45 GHz (``benches/large_signal_tones.sp``) give IIP3 as in the
+``iip3`` bench. ``ganmatch/large_signal.py`` finds the compression point and
+the rating from the runs. No run took more than 245 s. Figures from
+``make large_signal`` on aaf7ca7, extracted core:
 
 .. list-table::
    :header-rows: 1

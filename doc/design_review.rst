@@ -530,12 +530,16 @@ release (Ls 0.38 nH, the shunt coil on VSS).
      - IIP3 was known only at tt, with no compression point, and the input
        rating rested on the ESD diode alone.
      - minor
-     - ``benches/large_signal.sp`` (``make large_signal``, outside CI) runs
-       a power sweep and two tones on the reference mount at tt, slow_hot
-       and fast_cold, and prints the 1 dB compression point, IIP3, Q1's
-       base-emitter peaks and the pad's peak.
-     - ``tests/test_deck_large_signal.py``; the datasheet's large-signal
-       table. Q1's reverse base-emitter peak, not the diodes, sets the input
+     - ``make large_signal`` (outside CI) runs ``benches/large_signal.sp``
+       once a power, at 25 powers from -40 to +6 dBm side by side, and
+       ``benches/large_signal_tones.sp`` for two tones, on the reference mount
+       at tt, slow_hot and fast_cold. Each run prints the gain, Q1's
+       base-emitter peaks, the pad's peak and the junction peaks of RFIN's
+       diodes; ``ganmatch/large_signal.py`` finds the 1 dB compression point
+       and the rating from the runs.
+     - ``tests/test_deck_large_signal.py`` (the decks' lines on a cubic
+       stage), ``tests/test_large_signal.py`` (compression, crossings and
+       refused runs); the datasheet's large-signal table. Q1's reverse base-emitter peak, not the diodes, sets the input
        rating: +2.02 dBm at fast_cold, so the rating fell from +4 to +2 dBm.
        IIP3 on the mount is -9.85 (tt), -7.83 (slow_hot) and -12.75 dBm
        (fast_cold).

@@ -377,8 +377,15 @@ Model bench slowed by the bank's inductor
   34 s. Fix: rwed comes first and lbank second between ed and Rbyp, which is
   the same series path. The fast corners stay slow: the same sweep at
   fast_hot took 86 s with Ls at 0.3 nH and over 200 s with Ls at 0.38 nH,
-  with nothing else changed, and the model bench now takes 210 to 230 s at
-  the fast corners. Its cause is not found either, and the CI time allows it.
+  with nothing else changed, and the model bench took 210 to 265 s at the
+  fast corners (265 s at fast_hot in the clean-clone CI run of 77a659b).
+  Fix: the transistors' current at each of the 32 codes comes from an
+  operating point a code, each starting from the last one, as in the trim
+  search, in place of the DC sweep. The DC sweep alone took 210 s at fast_hot
+  and the 32 operating points 69 s, with the same currents within 1e-6 (a
+  copy of that run's deck, ngspice on this machine); the model bench at
+  fast_hot took 110 s with the same figures (``signoff sim``). Why the DC
+  sweep converges so slowly at each point is still not known.
 
 Large-signal steps stopped at slow_hot
   Symptom: the large-signal deck stopped at slow_hot at +4 dBm with
@@ -386,9 +393,33 @@ Large-signal steps stopped at slow_hot
   high drive Q1 is cut off for part of each cycle, and the default
   tolerances also read the gain at tt 0.45 dB higher and Q1's reverse peak 4%
   lower than reltol 1e-4. Fix: the steps from 0 dBm up run at reltol 1e-4
-  and itl4 100, set again after each reset. Each corner then takes 20 to 27
-  minutes of CPU (``signoff sim`` on 71ed4c4), far over the 250 s that a run
-  should take, which is not mended.
+  and itl4 100, set again after each reset. Each corner then took 20 to 27
+  minutes of CPU in one run (``signoff sim`` on 71ed4c4), far over the 250 s
+  that a run should take.
+
+Large-signal sweep in one run
+  Symptom: the deck that swept the power ran 20 to 27 minutes a corner.
+  Cause: 25 transients of 25 ns in one run, at about 30 s each below 0 dBm and
+  150 to 180 s each at the tighter tolerances from 0 dBm up (a copy of the deck
+  at tt, on 77a659b). Fix: the deck runs one power a run, given by signoff
+  sim's ``--at power=...``, and ``make large_signal`` runs the 25 powers side by
+  side on a fixed grid, with the two tones in a deck of their own;
+  ``ganmatch/large_signal.py`` finds the compression point and the rating from
+  the runs. On aaf7ca7 the longest run took 245 s (the two tones at
+  slow_hot) and the longest single tone 223 s (0 dBm at slow_hot), and the
+  three corners 20 minutes on 8 cores, with the same figures to the digits
+  that the datasheet gives.
+
+ESD margin read without its table
+  Symptom: in the first ``make large_signal`` of the single-tone deck, every
+  fast_cold run printed the diodes' margin over their 1 uA voltage as the
+  junction peak itself (0.0049 V at -40 dBm), while the same deck, cells and
+  start-up file run again printed -0.7718 V, and the rest of each log was the
+  same to the digit. Cause: not found; the margin came from a list of the
+  diodes' table indexed by a variable in ngspice's control language, the one
+  step that differed. Fix: the deck prints each diode's table and junction
+  peak as they are, and ``ganmatch/large_signal.py`` finds the margin and the
+  current at the peak, with tests on known diodes.
 
 Power-up state with VDDD off found only by a ramp
   Symptom: the ratings deck's DC operating point with VDDD at 0 V read the

@@ -91,15 +91,16 @@ search is one file, `benches/search.inc` (datasheet, Benches). On the extracted
 core the decks reproduce the command benches of 90d60cd at every corner: the
 same codes, RF figures within 0.0005 dB and the trim rows to the last digit;
 the gain, IIP3 and test-pin figures that moved are explained in the datasheet.
-CPU seconds of the benches in the clean-clone CI run of 2cb109a (8 cores,
-nothing else running), from the times of their run folders: trim 1546 (105
-runs), mount 837, model 754, testmode 659, whole 571, startup 345,
-mount_stability 288, lna_sp 162, iip3 116, flow 61, 5338 in all. The longest
-runs are the model bench at a fast corner (275 s, its DC sweep of the code,
-see Design failures) and the mount deck at slow_hot (220 s). `make test` took
-1008 s: `signoff run signoff/core.toml` 27 s, and `signoff run
-signoff/ganmatch.toml` 967 s (spec 701 s, faults 265 s). `.ci/run` prints each
-configuration's time.
+CPU seconds of the benches in the clean-clone CI run of 77a659b (8 cores,
+nothing else running), from the times of their run folders: trim 1844 (105
+runs), testmode 798, mount 768, model 699, whole 493, startup 329,
+mount_stability 273, lna_sp 178, iip3 125, flow 62, 5569 in all. The longest
+runs were the model bench at fast_hot (265 s, its DC sweep of the code) and
+the mount deck at fast_hot (211 s). The model bench now steps the code by
+operating points and took 110 s at fast_hot (`signoff sim`, see Design
+failures). `make test` took 1077 s: `signoff run signoff/core.toml` 28 s, and
+`signoff run signoff/ganmatch.toml` 1032 s (spec 738 s, faults 293 s).
+`.ci/run` prints each configuration's time.
 
 ## Known limits
 
@@ -127,7 +128,7 @@ configuration's time.
   reaching BVEBO (1.0 V) at +2.02 dBm at fast_cold on the reference mount.
   IIP3 on the mount at fast_cold is -12.75 dBm, below the -12 dBm of the
   stretch row, which is taken at tt at the pads (`make large_signal`, outside
-  CI, on 71ed4c4).
+  CI, on aaf7ca7, extracted core).
 - The reference's delta-VBE pair runs at 0.56 to 0.63 V of VBE at fast_hot,
   below the npn13G2 model's 0.65 V (DC operating point of the whole circuit at
   fast_hot and code 8 on 6c2477c, reference as schematic; datasheet,
@@ -198,7 +199,9 @@ Other targets: `make size BETA=100 RS=50 F=2.45e9` (LS=0.3n optional), `make sim
 (lna_sp, sp and `.noise` on the whole circuit), `make trim CORNER=fast`,
 `make testmode`, `make whole CORNER=tt`, `make startup CORNER=tt`, `make mount CORNER=tt` (the
 reference mount), `make stability CORNER=slow_hot` (mu on the reference mount), `make line
-CORNER=fast_hot`, `make layout`, `make layout_png`, `make crossings`, `make
+CORNER=fast_hot`, `make ratings CORNER=slow_hot` (what the absolute maximum
+ratings rest on), `make large_signal` (compression, IIP3 and the input rating
+on the reference mount at tt, slow_hot and fast_cold, about 20 minutes on 8 cores), `make layout`, `make layout_png`, `make crossings`, `make
 sweeps` (the model over frequency, power, code and temperature, records in
 `doc/sweeps`), `make schematic_rf`, `make datasheet RUN_NAME=...` (the datasheet's tables and plots from a whole run and the
 sweeps) and `make case CASE=emitter_bus_matched BENCH=trim CORNER=slow_hot`
@@ -215,7 +218,7 @@ project keeps no script of its own for them.
 | rtl/ | the serial register, its d_cosim wrapper, and its testbench and reset test (rtl/tb) |
 | model/ | the Verilog-A model of the amplifier |
 | flow/ | the OpenROAD flow configuration and constraints of the register |
-| ganmatch/ | sizing, the trim and model commands, the logic and flow commands, and the datasheet's tables, curves and sweeps |
+| ganmatch/ | sizing, the trim and model commands, the logic and flow commands, the large-signal figures from their runs, and the datasheet's tables, curves and sweeps |
 | layout/ | the Magic script of the core, its strip arithmetic and its plot |
 | benches/ | every transistor bench as a plain ngspice deck, and the trim search that they include |
 | crossings/ | the configuration and runner of the crossings, outside CI |
